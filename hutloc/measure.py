@@ -1,0 +1,219 @@
+"""Waveform measurements for the Hutloc benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot give a trustworthy figure."""
+
+
+# Minimum settled amplitude that counts as oscillation, V differential peak
+DEAD_AMPLITUDE_V = 0.3
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read waveform {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"waveform {path} is empty")
+
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"waveform {path} has no 'time' header (set wr_vecnames)")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from error
+    if len(rows) < 2:
+        raise MeasureError(f"waveform {path} holds fewer than two samples")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"waveform {path} holds a non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"waveform {path} has time running backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_crossings(time, value, level=0.0):
+    """Times of upward crossings of level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    shifted = np.asarray(value, dtype=float) - level
+    index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    fraction = -shifted[index] / (shifted[index + 1] - shifted[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start, stop=None, min_cycles=20):
+    """Mean frequency from upward zero crossings between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = time[-1] if stop is None else stop
+    window = (time >= start) & (time <= stop)
+    crossings = rising_crossings(time[window], value[window])
+    cycles = len(crossings) - 1
+    if cycles < min_cycles:
+        raise MeasureError(
+            f"only {max(cycles, 0)} cycles between {start:.3g} s and {stop:.3g} s, "
+            f"{min_cycles} needed")
+    return cycles / (crossings[-1] - crossings[0])
+
+
+def envelope(time, value):
+    """Half peak-to-peak of each cycle, placed at the cycle's end crossing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    shifted_sign = value >= 0
+    edges = np.nonzero(~shifted_sign[:-1] & shifted_sign[1:])[0] + 1
+    times, amplitudes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        cycle = value[first:last + 1]
+        times.append(time[last])
+        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+    return np.array(times), np.array(amplitudes)
+
+
+def mean_amplitude(time, value, start, stop=None):
+    """Mean envelope between start and stop, differential peak."""
+    times, amplitudes = envelope(time, value)
+    stop = times[-1] if len(times) and stop is None else stop
+    chosen = amplitudes[(times >= start) & (times <= stop)]
+    if len(chosen) < 3:
+        raise MeasureError(f"fewer than three cycles between {start:.3g} s and {stop:.3g} s")
+    return float(chosen.mean())
+
+
+def settled_amplitude(time, value, window=20e-9):
+    """Final amplitude: mean envelope over the last window of a run."""
+    time = np.asarray(time, dtype=float)
+    amplitude = mean_amplitude(time, value, time[-1] - window)
+    if amplitude < DEAD_AMPLITUDE_V:
+        raise MeasureError(
+            f"final amplitude {amplitude * 1e3:.1f} mV is below {DEAD_AMPLITUDE_V} V, "
+            "so the oscillator did not start")
+    return amplitude
+
+
+def t90(time, value, edge, final, window=20e-9, tolerance=0.1):
+    """Time from edge to the last upward crossing of 90% of final.
+
+    final comes from a separate run with the tail gate at its settled bias, because the
+    end of a start-up run can still be recovering from a slow bias filter.
+    """
+    if final < DEAD_AMPLITUDE_V:
+        raise MeasureError(f"reference amplitude {final:.3f} V is below {DEAD_AMPLITUDE_V} V")
+    times, amplitudes = envelope(time, value)
+    if len(times) < 3:
+        raise MeasureError("no oscillation cycles in the start-up run")
+
+    # Refuse a run that has not reached the settled amplitude by its end
+    time = np.asarray(time, dtype=float)
+    ending = amplitudes[times >= time[-1] - window]
+    if len(ending) < 3:
+        raise MeasureError("fewer than three cycles in the last window of the start-up run")
+    ratio = ending.mean() / final
+    if abs(ratio - 1.0) > tolerance:
+        raise MeasureError(
+            f"start-up run ends at {ratio * 100:.0f}% of the settled amplitude, "
+            f"outside {tolerance * 100:.0f}%")
+
+    # Find the last upward crossing of 90%
+    level = 0.9 * final
+    above = amplitudes >= level
+    upward = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    if len(upward) == 0:
+        if above[0]:
+            raise MeasureError("amplitude is above 90% from the first cycle, so the seed was not small")
+        raise MeasureError("amplitude never crosses 90% of its settled value")
+    last = upward[-1]
+    before, after = amplitudes[last - 1], amplitudes[last]
+    crossing = times[last - 1] + (level - before) / (after - before) * (times[last] - times[last - 1])
+    return crossing - edge
+
+
+def worst(values, pick):
+    """Worst of named values: pick is 'max' or 'min'. Returns (name, value)."""
+    if not values:
+        raise MeasureError("no values to choose the worst from")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"value for {name} is missing or not finite")
+    if pick == "max":
+        name = max(values, key=values.get)
+    elif pick == "min":
+        name = min(values, key=values.get)
+    else:
+        raise ValueError(f"pick must be 'max' or 'min', not {pick!r}")
+    return name, values[name]
+
+
+def monotonic_span(tune, freq):
+    """Longest run of tune points over which freq moves in one direction.
+
+    Returns (first index, last index). A flat step ends a run, because a PLL sees no gain there.
+    """
+    freq = np.asarray(freq, dtype=float)
+    if len(freq) < 2 or len(tune) != len(freq):
+        raise MeasureError("a tuning sweep needs two or more points with one frequency each")
+    steps = np.sign(np.diff(freq))
+    best = (0, 0)
+    start = 0
+    for index in range(1, len(steps) + 1):
+        if index == len(steps) or steps[index] != steps[start] or steps[index] == 0:
+            if steps[start] != 0 and index - start > best[1] - best[0]:
+                best = (start, index)
+            start = index
+    return best
+
+
+def overlap_pct(lower_band, upper_band):
+    """Shared span of two sub-bands as a share of the narrower one, in %.
+
+    Bands are (low, high) pairs. A gap between the bands gives a negative figure.
+    """
+    for low, high in (lower_band, upper_band):
+        if not high > low:
+            raise MeasureError(f"sub-band ({low}, {high}) has no width")
+    shared = min(lower_band[1], upper_band[1]) - max(lower_band[0], upper_band[0])
+    narrower = min(lower_band[1] - lower_band[0], upper_band[1] - upper_band[0])
+    return 100.0 * shared / narrower
+
+
+def adjacent_overlap_min(bands):
+    """Smallest overlap of adjacent codes. bands maps code to (low, high)."""
+    codes = sorted(bands)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"codes {codes} are not a run of adjacent codes")
+    overlaps = {f"{code}-{code + 1}": overlap_pct(bands[code], bands[code + 1]) for code in codes[:-1]}
+    return worst(overlaps, "min")
+
+
+def plateaus(time, level, settle, min_length, tolerance=1e-3):
+    """Windows (start, stop) where level holds within tolerance for min_length.
+
+    The first settle seconds of each window are dropped.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    windows = []
+    start = 0
+    for index in range(1, len(level) + 1):
+        if index == len(level) or abs(level[index] - level[start]) > tolerance:
+            if time[index - 1] - time[start] >= min_length:
+                windows.append((float(level[start]), time[start] + settle, time[index - 1]))
+            start = index
+    return windows

@@ -1,0 +1,243 @@
+"""Tests of the waveform measurements."""
+
+import numpy as np
+import pytest
+
+from hutloc import measure
+
+
+def ring(frequency=2.44e9, amplitude=0.4, stop=60e-9, step=2e-12, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def startup_wave(tau_rise, final=0.42, seed=1e-3, frequency=2.44e9, stop=300e-9, step=5e-12):
+    """Amplitude grows from seed and settles at final with a first-order rise."""
+    time = np.arange(0.0, stop, step)
+    envelope = final / (1 + (final / seed - 1) * np.exp(-time / tau_rise))
+    return time, envelope * np.sin(2 * np.pi * frequency * time)
+
+
+# frequency
+
+def test_frequency_known_answer():
+    print("frequency of a 2.44 GHz sine")
+    time, value = ring()
+    assert measure.frequency(time, value, 10e-9) == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_frequency_of_a_tenth_of_a_ghz_apart():
+    time, value = ring(frequency=2.34e9)
+    assert measure.frequency(time, value, 10e-9) == pytest.approx(2.34e9, rel=1e-4)
+
+
+def test_frequency_needs_twenty_cycles():
+    time, value = ring(stop=12e-9)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.frequency(time, value, 5e-9)
+
+
+def test_frequency_of_dead_signal_fails():
+    time = np.linspace(0, 50e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.full_like(time, 1e-3), 0)
+
+
+# envelope and amplitude
+
+def test_amplitude_known_answer():
+    time, value = ring(amplitude=0.42)
+    assert measure.mean_amplitude(time, value, 20e-9) == pytest.approx(0.42, rel=2e-3)
+
+
+def test_amplitude_of_offset_signal_ignores_offset():
+    time, value = ring(amplitude=0.42)
+    assert measure.mean_amplitude(time, value + 0.05, 20e-9) == pytest.approx(0.42, rel=2e-3)
+
+
+def test_settled_amplitude_dead_start_fails():
+    time, value = ring(amplitude=0.05)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.settled_amplitude(time, value)
+
+
+# t90
+
+def test_t90_known_answer():
+    print("t90 of a logistic start-up with a 5 ns time constant")
+    tau = 5e-9
+    final = 0.42
+    seed = 1e-3
+    time, value = startup_wave(tau, final, seed)
+    # Hand answer: final / (1 + (final/seed - 1) exp(-t/tau)) = 0.9 final
+    expected = tau * np.log((final / seed - 1) * 9)
+    assert expected == pytest.approx(41.18e-9, rel=1e-3)
+    measured = measure.t90(time, value, 0.0, final)
+    assert measured == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_t90_counts_from_the_edge():
+    time, value = startup_wave(5e-9)
+    assert measure.t90(time, value, 10e-9, 0.42) == pytest.approx(31.18e-9, abs=0.5e-9)
+
+
+def test_t90_takes_the_last_upward_crossing():
+    print("t90 with an overshoot that dips below 90% and recovers")
+    time = np.arange(0.0, 300e-9, 5e-12)
+    envelope = np.where(time < 20e-9, 0.001, 0.42)
+    envelope = np.where((time > 50e-9) & (time < 100e-9), 0.30, envelope)
+    value = envelope * np.sin(2 * np.pi * 2.44e9 * time)
+    assert measure.t90(time, value, 0.0, 0.42) == pytest.approx(100e-9, abs=1e-9)
+
+
+def test_t90_uses_reference_not_its_own_end():
+    print("a run still recovering at its end must not set its own final value")
+    time = np.arange(0.0, 300e-9, 5e-12)
+    envelope = 0.42 * (1 - 0.3 * np.exp(-np.maximum(time - 5e-9, 0) / 1e-6))
+    envelope = np.where(time < 5e-9, 0.001, envelope)
+    value = envelope * np.sin(2 * np.pi * 2.44e9 * time)
+    with pytest.raises(measure.MeasureError, match="settled amplitude"):
+        measure.t90(time, value, 0.0, 0.42)
+
+
+def test_t90_decaying_wave_fails():
+    time = np.arange(0.0, 300e-9, 5e-12)
+    value = 0.42 * np.exp(-time / 20e-9) * np.sin(2 * np.pi * 2.44e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.t90(time, value, 0.0, 0.42)
+
+
+def test_t90_dead_wave_fails():
+    time = np.arange(0.0, 300e-9, 5e-12)
+    value = 1e-3 * np.sin(2 * np.pi * 2.44e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.t90(time, value, 0.0, 0.42)
+
+
+def test_t90_dead_reference_fails():
+    time, value = startup_wave(5e-9)
+    with pytest.raises(measure.MeasureError, match="below"):
+        measure.t90(time, value, 0.0, 0.05)
+
+
+# worst-of
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 3.0}, {"b": 3.0, "a": 1.0}])
+def test_worst_max_in_both_orders(values):
+    assert measure.worst(values, "max") == ("b", 3.0)
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 3.0}, {"b": 3.0, "a": 1.0}])
+def test_worst_min_in_both_orders(values):
+    assert measure.worst(values, "min") == ("a", 1.0)
+
+
+def test_worst_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({"a": 1.0, "b": float("nan")}, "max")
+    with pytest.raises(measure.MeasureError):
+        measure.worst({}, "max")
+
+
+# overlap
+
+def test_overlap_known_answer():
+    # shared 2.40..2.42 = 20 MHz, narrower band 2.40..2.48 = 80 MHz
+    assert measure.overlap_pct((2.35, 2.45), (2.40, 2.48)) == pytest.approx(
+        100 * 0.05 / 0.08)
+    assert measure.overlap_pct((2.38, 2.42), (2.40, 2.50)) == pytest.approx(50.0)
+
+
+def test_overlap_is_the_same_in_both_orders():
+    assert measure.overlap_pct((2.38, 2.42), (2.40, 2.50)) == pytest.approx(
+        measure.overlap_pct((2.40, 2.50), (2.38, 2.42)))
+
+
+def test_overlap_gap_is_negative():
+    assert measure.overlap_pct((2.30, 2.35), (2.40, 2.50)) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_adjacent_overlap_picks_smallest_in_both_orders(order):
+    bands = {0: (2.50, 2.60), 1: (2.45, 2.55), 2: (2.42, 2.46)}
+    if order < 0:
+        bands = {0: (2.42, 2.46), 1: (2.45, 2.55), 2: (2.50, 2.60)}
+    name, value = measure.adjacent_overlap_min(bands)
+    assert value == pytest.approx(25.0)
+    assert name == ("1-2" if order > 0 else "0-1")
+
+
+def test_adjacent_overlap_needs_adjacent_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.adjacent_overlap_min({0: (1, 2), 2: (1.5, 2.5)})
+
+
+# monotonic span
+
+def test_monotonic_span_whole_sweep():
+    tune = np.arange(0, 1.25, 0.1)
+    assert measure.monotonic_span(tune, 2.4 + 0.05 * tune) == (0, 12)
+
+
+def test_monotonic_span_cuts_a_reversal():
+    tune = np.arange(0, 1.25, 0.1)
+    freq = 2.4 + 0.05 * (tune - 0.4) ** 2
+    first, last = measure.monotonic_span(tune, freq)
+    assert (first, last) == (4, 12)
+
+
+def test_monotonic_span_reversal_in_other_direction():
+    tune = np.arange(0, 1.25, 0.1)
+    freq = 2.4 - 0.05 * (tune - 0.9) ** 2
+    assert measure.monotonic_span(tune, freq) == (0, 9)
+
+
+def test_monotonic_span_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.monotonic_span([0.0, 0.1], [2.4])
+
+
+# plateaus
+
+def test_plateaus_known_answer():
+    time = np.arange(0, 40e-9, 0.1e-9)
+    level = np.where(time < 20e-9, 0.0, 0.1)
+    windows = measure.plateaus(time, level, settle=3e-9, min_length=10e-9)
+    assert len(windows) == 2
+    assert windows[0][0] == 0.0 and windows[1][0] == pytest.approx(0.1)
+    assert windows[1][1] == pytest.approx(23e-9, abs=0.2e-9)
+
+
+# reading waveforms
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(vdiff)\n 0.0 1.0\n 1e-12 2.0\n")
+    data = measure.read_wrdata(path)
+    assert list(data["v(vdiff)"]) == [1.0, 2.0]
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(vdiff)\n 0.0 1.0\n 1e-12 garbage\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_short_row_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(vdiff)\n 0.0 1.0\n 1e-12\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_without_header_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0\n 1e-12 2.0\n")
+    with pytest.raises(measure.MeasureError, match="header"):
+        measure.read_wrdata(path)
