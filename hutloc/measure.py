@@ -13,7 +13,7 @@ class MeasureError(ValueError):
 DEAD_AMPLITUDE_V = 0.3
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -24,8 +24,8 @@ def read_wrdata(path):
         raise MeasureError(f"waveform {path} is empty")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"waveform {path} has no 'time' header (set wr_vecnames)")
+    if not names or names[0] != scale:
+        raise MeasureError(f"waveform {path} has no '{scale}' header (set wr_vecnames)")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -44,7 +44,7 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"waveform {path} holds a non-finite value")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"waveform {path} has time running backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 
@@ -217,3 +217,27 @@ def plateaus(time, level, settle, min_length, tolerance=1e-3):
                 windows.append((float(level[start]), time[start] + settle, time[index - 1]))
             start = index
     return windows
+
+
+def knee_voltage(sweep, current, net, top, drop=0.02):
+    """Net voltage at which current falls drop below its value at sweep = top.
+
+    The sweep runs downward from above top, the operating point of the swept node.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    net = np.asarray(net, dtype=float)
+    if len(sweep) < 3 or np.any(np.diff(sweep) >= 0):
+        raise MeasureError("the knee sweep must run downward with three or more points")
+    if not sweep[-1] < top <= sweep[0]:
+        raise MeasureError(f"top {top} V lies outside the sweep")
+    plateau = np.interp(top, sweep[::-1], current[::-1])
+    if plateau <= 0:
+        raise MeasureError(f"no current at the top of the sweep ({plateau:.3g} A)")
+    level = (1 - drop) * plateau
+    below = np.nonzero((sweep < top) & (current < level))[0]
+    if len(below) == 0:
+        raise MeasureError("the current never falls below its knee level in the sweep")
+    index = below[0]
+    fraction = (current[index - 1] - level) / (current[index - 1] - current[index])
+    return net[index - 1] + fraction * (net[index] - net[index - 1])

@@ -241,3 +241,36 @@ def test_read_wrdata_without_header_fails(tmp_path):
     path.write_text(" 0.0 1.0\n 1e-12 2.0\n")
     with pytest.raises(measure.MeasureError, match="header"):
         measure.read_wrdata(path)
+
+
+# tail knee
+
+def knee_sweep():
+    sweep = np.arange(1.4, 0.19, -0.005)
+    net = np.clip(sweep - 0.5, 0.0, None)
+    # Hand answer: current = 3 mA * min(1, net / 0.3), so 2% below plateau at net = 0.294 V
+    current = 3e-3 * np.minimum(1.0, net / 0.3)
+    return sweep, current, net
+
+
+def test_knee_known_answer():
+    sweep, current, net = knee_sweep()
+    assert measure.knee_voltage(sweep, current, net, top=1.2) == pytest.approx(0.294, abs=1e-3)
+
+
+def test_knee_sweep_upward_fails():
+    sweep, current, net = knee_sweep()
+    with pytest.raises(measure.MeasureError, match="downward"):
+        measure.knee_voltage(sweep[::-1], current[::-1], net[::-1], top=1.2)
+
+
+def test_knee_never_reached_fails():
+    sweep, current, net = knee_sweep()
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.knee_voltage(sweep, np.full_like(sweep, 3e-3), net, top=1.2)
+
+
+def test_read_wrdata_dc_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep i\n 1.4 1.0\n 1.3 2.0\n")
+    assert list(measure.read_wrdata(path, scale="v-sweep")["i"]) == [1.0, 2.0]

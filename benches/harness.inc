@@ -1,0 +1,38 @@
+* Hutloc bench harness
+
+.include cells/hutloc.spice
+
+* Varactor gate reference, chosen with the core
+.param vref_set=0.0
+
+* Bank bits from the code, b2 the MSB
+.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+
+* Reference current
+iiref vdd iref 100u
+rref vdd iref 1meg
+
+* Varactor gate reference through its source resistance
+vvref vref_src 0 {vref_set}
+rvref vref_src vref 1k
+
+* Enable edge through 1 kohm, 50 ps
+ven en_src 0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+50p} {vdd})
+ren en_src en 1k
+
+* Bank code through 1 kohm
+vb2 b2_src 0 {bit2*vdd}
+vb1 b1_src 0 {bit1*vdd}
+vb0 b0_src 0 {bit0*vdd}
+rb2 b2_src b2 1k
+rb1 b1_src b1 1k
+rb0 b0_src b0 1k
+
+* Device under test and its divider load
+x1 vdd 0 en iref vref vtune b2 b1 b0 outp outn hutloc
+cloadp outp 0 25f
+cloadn outn 0 25f
+
+* Differential seed charge at the enable edge
+* A short pulse puts charge on the tank capacitance and none in the coils.
+iseed x1.tankn x1.tankp pulse(0 {seed_charge/30p} {t_enable} 10p 10p 20p 1)
