@@ -221,6 +221,7 @@ class Spiral:
 
     @classmethod
     def from_inner(cls, width, spacing, turns, inner_radius):
+        # Formula (2) treats the spiral as Archimedean, so every turn adds one pitch
         return cls(width, spacing, turns, inner_radius, inner_radius + turns * (width + spacing))
 
     @property
@@ -232,7 +233,7 @@ class Spiral:
         return 2 * (self.outer_radius + self.width / 2)
 
 
-def check_spiral(spiral, stack=None):
+def check_spiral(spiral, stack=None, warn=True):
     for name in ("width", "spacing", "turns"):
         value = getattr(spiral, name)
         if not value > 0:
@@ -268,11 +269,11 @@ def check_spiral(spiral, stack=None):
             raise ValueError(
                 f"spacing {spiral.spacing} um is below the {COIL_LAYER} minimum {coil.min_spacing} um")
 
-    if not GUIDE_WIDTH_MIN_UM <= spiral.width <= GUIDE_WIDTH_MAX_UM:
+    if warn and not GUIDE_WIDTH_MIN_UM <= spiral.width <= GUIDE_WIDTH_MAX_UM:
         warnings.warn(
             f"width {spiral.width:.2f} um is outside the design guide's "
             f"{GUIDE_WIDTH_MIN_UM:g} to {GUIDE_WIDTH_MAX_UM:g} um, so formula (1) is extrapolated",
-            stacklevel=2)
+            stacklevel=3)
 
 
 # Lumped model
@@ -320,10 +321,9 @@ def bridge_crossings(turns):
     return math.ceil(turns) - 1
 
 
-def lumped_model(spiral, stack, bridge_width=None):
-    check_spiral(spiral, stack)
+def lumped_model(spiral, stack, bridge_width=None, warn=True):
+    check_spiral(spiral, stack, warn)
     coil = stack.conductor(COIL_LAYER)
-    bridge = stack.conductor(BRIDGE_LAYER)
     bridge_width = spiral.width if bridge_width is None else bridge_width
     w, r_in, r_out = spiral.width, spiral.inner_radius, spiral.outer_radius
 
@@ -333,6 +333,8 @@ def lumped_model(spiral, stack, bridge_width=None):
     r_dc = coil.sheet_resistance * length / w
 
     # Substrate capacitances
+    # The bridge is a TopMetal1 underpass as wide as the turns. The leads are left out
+    # (C_CON1 = C_CON2 = 0) because the top level carries the tank wire loads.
     outer_edge = r_out + w / 2
     inner_edge = r_in - w / 2
     area_coil = math.pi * (outer_edge**2 - inner_edge**2)

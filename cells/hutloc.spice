@@ -1,0 +1,23 @@
+* Hutloc top level
+
+.subckt hutloc vdd vss en iref vref vtune b2 b1 b0 outp outn
+
+* Tank halves from each tank node to the centre tap
+xtankp tankp vdd vss hutloc_tank_half
+xtankn tankn vdd vss hutloc_tank_half
+
+* Blocks
+xcore tankp tankn tailg vtune vref b2 b1 b0 vdd vss hutloc_core
+xbias iref en tailg bufbias vdd vss hutloc_bias
+xbuffer tankp tankn outp outn bufbias vdd vss hutloc_buffer
+
+* Estimated wire loads
+* These stand for routing only, so they are plain capacitors and leave the schematic once the core is extracted.
+cwire_tankp tankp vss 20f
+cwire_tankn tankn vss 20f
+cwire_tailg tailg vss 5f
+cwire_bufbias bufbias vss 10f
+cwire_outp outp vss 10f
+cwire_outn outn vss 10f
+
+.ends

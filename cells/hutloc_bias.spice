@@ -1,0 +1,34 @@
+* Hutloc bias and enable
+.subckt hutloc_bias iref en tailg bufbias vdd vss
+
+* Mirror the reference
+* 2 fingers, so the 60-finger core tail runs at 30x and the 32-finger buffer tail at 16x iref
+xdiode iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* Invert the enable
+* minimum length, it drives only switch gates
+xinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Filter the tail gate
+* 1.3 kohm plus the diode's 1/gm (1.6 kohm) keeps tau near 30 ns at slow_cold
+xrfilter iref filter vss rppd w=2u l=10u b=0
+* 8 pF against the tail gate's 1 pF limits the droop at enable to about 70 mV
+xcfilter filter vss cap_cmim w=73u l=73u
+
+* Switch the tail gate
+* The gate sits near 0.65 V, where neither half alone conducts well at 1.08 V and -40 C.
+* The pmos well is tied to the filter side to drop its body effect, which gives 1.8 kohm at slow_cold.
+xtailn filter en tailg vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtailp filter enb tailg filter sg13_lv_pmos w=8u l=0.13u ng=1
+* small, it only holds the gate at vss
+xtailoff tailg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Switch the buffer tail
+* half the tail switch, the buffer gate is about half the load and needs no filter
+xbufn iref en bufbias vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbufp iref enb bufbias iref sg13_lv_pmos w=4u l=0.13u ng=1
+* small, it only holds the gate at vss
+xbufoff bufbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+.ends hutloc_bias

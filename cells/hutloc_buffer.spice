@@ -1,0 +1,28 @@
+* Hutloc output buffer
+.subckt hutloc_buffer inp inn outp outn bufbias vdd vss
+
+* Couple from the tank
+* 340 fF, ten times the gate side, so about 90% of the tank swing reaches the pair
+xcouplep inp gatep cap_cmim w=15u l=15u
+xcouplen inn gaten cap_cmim w=15u l=15u
+
+* Bias the gates at vdd
+* 10 kohm puts the coupling corner near 40 MHz, far below the band
+xbiasp vdd gatep vss rppd w=1u l=38u b=0
+xbiasn vdd gaten vss rppd w=1u l=38u b=0
+
+* Steer the tail current
+* 16u keeps 670 mVpp out at slow_cold with the input near 32 fF per side
+xpairp outn gatep tail vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpairn outp gaten tail vss sg13_lv_nmos w=16u l=0.13u ng=4
+
+* Load the outputs
+* 250 ohm, 2u wide for 0.8 mA
+xloadp vdd outp vss rsil w=2u l=71u b=0
+xloadn vdd outn vss rsil w=2u l=71u b=0
+
+* Sink the tail current
+* 32 contract fingers, 16x the reference diode
+xtail tail bufbias vss vss sg13_lv_nmos w=64u l=1u ng=32
+
+.ends hutloc_buffer
