@@ -25,7 +25,7 @@ foreach end 0 7
   tran 1p 40n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   let vout = v(outp) - v(outn)
-  wrdata buffer_code$end.txt vdiff vout
+  wrdata buffer_code{$end}.txt vdiff vout
 end
 .endc
 

@@ -2,8 +2,8 @@
 
 .include cells/hutloc.spice
 
-* Varactor gate reference, chosen with the core
-.param vref_set=0.0
+* Varactor gate reference, which keeps the varactors out of inversion so tuning never reverses
+.param vref_set=1.2
 
 * Bank bits from the code, b2 the MSB
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}

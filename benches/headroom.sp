@@ -41,7 +41,7 @@ foreach end 0 7
   let tail_net = v(x1.xcore.tail)
   let tankp = v(x1.tankp)
   let tankn = v(x1.tankn)
-  wrdata headroom_code$end.txt vdiff tail_net tankp tankn
+  wrdata headroom_code{$end}.txt vdiff tail_net tankp tankn
 end
 .endc
 

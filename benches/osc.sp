@@ -2,7 +2,7 @@
 
 * Mid setting from the enable edge with a 1 mV seed
 .param code=3 tune=0.6
-.param en_start=0 t_enable=1n seed_charge=2f
+.param en_start=0 t_enable=1n seed_charge=2.2f
 .include benches/harness.inc
 
 vsup vdd 0 {vdd}

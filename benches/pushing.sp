@@ -19,7 +19,7 @@ foreach supply 1.08 1.20 1.32
   reset
   tran 1p 40n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
-  wrdata pushing_$supply.txt vdiff
+  wrdata pushing_{$supply}.txt vdiff
 end
 .endc
 

@@ -2,7 +2,7 @@
 
 * Band ends: code 0 at the high tune end, code 7 at the low tune end
 .param code=0 tune=1.2
-.param en_start=0 t_enable=1n seed_charge=2f
+.param en_start=0 t_enable=1n seed_charge=2.2f
 .include benches/harness.inc
 
 vsup vdd 0 {vdd}
@@ -24,19 +24,19 @@ foreach end 0 7
   end
   alterparam code=$end
   alterparam en_start=0
-  alterparam seed_charge=2f
+  alterparam seed_charge=2.2f
   reset
   tran 1p 300n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   let idd = -i(vsup)
-  wrdata startup_code$end.txt vdiff idd
+  wrdata startup_code{$end}.txt vdiff idd
 
   alterparam en_start=1
   alterparam seed_charge=100f
   reset
   tran 1p 60n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
-  wrdata settled_code$end.txt vdiff
+  wrdata settled_code{$end}.txt vdiff
 end
 .endc
 

@@ -30,7 +30,7 @@ foreach code 0 1 2 3 4 5 6 7
   tran 1p 188n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   let tune_level = v(vtune_src)
-  wrdata tuning_code$code.txt vdiff tune_level
+  wrdata tuning_code{$code}.txt vdiff tune_level
 end
 .endc
 
