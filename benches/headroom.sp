@@ -27,7 +27,12 @@ let tank_current = -i(vknee)
 let tail_net = v(xknee.tail)
 wrdata headroom_knee.txt tank_current tail_net
 
-save x1.tankp x1.tankn x1.xcore.tail outp outn vdd vtune vref x1.tailg x1.bufbias
+* Every net that can reach a device terminal extreme: tank, tail, varactor gates, bank switch
+* nodes, buffer gates and tail, outputs, bias
+save x1.tankp x1.tankn x1.xcore.tail x1.xcore.gvp x1.xcore.gvn
++ x1.xcore.s0p x1.xcore.s0n x1.xcore.s1p x1.xcore.s1n x1.xcore.s2p x1.xcore.s2n
++ x1.xbuffer.gatep x1.xbuffer.gaten x1.xbuffer.tail outp outn
++ vdd vtune vref x1.tailg x1.bufbias x1.xbias.filter
 foreach end 0 7
   if $end = 0
     alterparam tune=1.2
@@ -41,7 +46,10 @@ foreach end 0 7
   let tail_net = v(x1.xcore.tail)
   let tankp = v(x1.tankp)
   let tankn = v(x1.tankn)
-  wrdata headroom_code{$end}.txt vdiff tail_net tankp tankn
+  wrdata headroom_code{$end}.txt vdiff tail_net tankp tankn x1.xcore.gvp x1.xcore.gvn
++ x1.xcore.s0p x1.xcore.s0n x1.xcore.s1p x1.xcore.s1n x1.xcore.s2p x1.xcore.s2n
++ x1.xbuffer.gatep x1.xbuffer.gaten x1.xbuffer.tail outp outn vdd vtune vref x1.tailg
++ x1.bufbias x1.xbias.filter
 end
 .endc
 

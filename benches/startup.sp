@@ -17,14 +17,16 @@ set wr_vecnames
 
 * Start each band end from the enable edge, then again with the bias settled
 foreach end 0 7
+  * Scale the seed charge with each band's tank capacitance, for 1 mV at the edge
   if $end = 0
     alterparam tune=1.2
+    alterparam seed_charge=1.9f
   else
     alterparam tune=0
+    alterparam seed_charge=2.68f
   end
   alterparam code=$end
   alterparam en_start=0
-  alterparam seed_charge=2.2f
   reset
   tran 1p 300n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)

@@ -39,7 +39,7 @@ spoil the Q of every bank bit that is off. The pull-up and pull-down devices are
 Tank inductance drifts over the ladder's band
 ---------------------------------------------
 
-The R-L ladder matches R(f) within 1.6% from 1 to 8 GHz, but its inductance falls by 7.95%
+The R-L ladder matches R(f) within 1.6% from 1 to 8 GHz, but its inductance drifts by up to 7.95%
 over the same span. A passive ladder whose resistance rises with frequency must shed
 inductance as it does, so the two cannot both hold over three octaves. The fit holds L within
 0.8% over 2.2 to 2.7 GHz, where the oscillator runs. The known-answer test for the full band is

@@ -67,7 +67,8 @@ project.
    * - R9
      - The planned tank half cannot come out of the reference paper's formulas.
      - high
-     - The tank half is about 1.1 nH with the paper's constants, and the budgets are rebuilt on it.
+     - The tank half is near 1 nH with the paper's constants, and the budgets are rebuilt on it.
+       With the 5 um spacing rule of the second review it is 0.99 nH in 1.5 turns.
      - The generator's known-answer tests.
    * - R10
      - The band edges had no margin at the cap corners.
@@ -89,3 +90,49 @@ project.
      - low
      - osc starts from the enable edge with the 1 mV seed.
      - seed_mv printed by osc.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was checked by the shortest run that
+shows it, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a slow bias filter the amplitude reaches about 70% within a few nanoseconds and then
+       recovers with the filter. Averaging the last 20 ns of a 300 ns run as the final value
+       takes a figure that is still low, so t90 reads short and the row passes.
+     - high
+     - The final amplitude comes from a second run at the same corner and code with the bias
+       settled. A start-up run that ends more than 10% from that amplitude fails its measure.
+       A transient of the bias block alone at slow_cold, with the filter starting from 0 V, put
+       the tail current at 90% after 131 ns, so the filter meets 150 ns even without precharge.
+       That run was made outside CI while the bias block was sized and is not kept as a bench.
+     - The startup bench (settled reference run per band end) and the t90 tests of the
+       measurement library.
+   * - S2
+     - The PMOS varactor's capacitance is U-shaped in gate-to-well voltage. With the gate bias
+       near 0.2 V the tuning curve reverses inside the tune range, and a bench that runs only
+       0 and 1.2 V does not see it.
+     - high
+     - vref is 1.2 V, so the varactor runs from accumulation into depletion and never reaches
+       its capacitance minimum (-0.25 V to 0 V gate-to-well over the corners). With vref at 0 V
+       the schematic still reversed by 0.1 MHz at the bottom of the range.
+     - The tuning bench steps vtune by 0.1 V at every corner, takes coverage and overlap from the
+       one-way span only, and the project's tuning_monotonic row requires that span to be 1.2 V.
+   * - S3
+     - The planned coil of 2.5 turns at 2 um spacing breaks the TopMetal2 rule of 5 um between
+       lines wider than 5 um that run together for over 50 um.
+     - medium
+     - The generator refuses a spacing below 5 um for turns wider than 5 um. The search, redone
+       with that limit, gives 0.99 nH in 1.5 turns, 36 um wide at 5 um spacing, and the bank and
+       core are sized on it.
+     - The generator's bad-input tests and its known-answer tests.
