@@ -11,7 +11,7 @@ xpairn tankn tankp tail vss sg13_lv_nmos w=80u l=0.13u ng=20
 xtail tail tailg vss vss sg13_lv_nmos w=120u l=1u ng=60
 
 * Fixed tank capacitance
-* carries most of the tank so the band sits at 2.22 to 2.66 GHz
+* carries most of the tank, which puts the band at 2.22 to 2.68 GHz at typical
 xfixp tankp vss cap_cmim w=43.4u l=43.4u
 xfixn tankn vss cap_cmim w=43.4u l=43.4u
 

@@ -29,7 +29,7 @@ CMOS Processes* (Christensen and Jørgensen, Sections 3 to 5).
 
 ## Results
 
-All figures below come from `signoff run signoff/hutloc.toml` on the schematic netlists
+All figures below come from one run of `.ci/run` (`signoff run signoff/hutloc.toml`) on the schematic netlists
 (every block as transistors, the core not yet drawn or extracted), at the corners of the
 specification: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
 1.32 V, 85 C). Mismatch figures are the worst of 8 fixed-seed samples at typical. The phase
@@ -45,10 +45,10 @@ noise and the model agreement need the behavioural model, which is not built yet
 | Smallest adjacent-code overlap (%) | at least 20 | 35.2 | 29.2 | 40.7 | tuning bench, schematic |
 | Tuning, worst of 8 mismatch samples | as above | 2.219, 2.679 GHz, 34.9% | | | tuning bench, schematic |
 | One-way tune span (V) | at least 1.2 | 1.2 | 1.2 | 1.2 | tuning bench, schematic |
-| Start-up t90 (ns) | at most 200 | 45.7 | 47.7 | 45.9 | startup bench, schematic |
-| Start-up t90, worst of 8 mismatch samples (ns) | at most 200 | 46.1 | | | startup bench, schematic |
+| Start-up t90 (ns) | at most 200 | 45.7 | 47.8 | 46.0 | startup bench, schematic |
+| Start-up t90, worst of 8 mismatch samples (ns) | at most 200 | 46.2 | | | startup bench, schematic |
 | Tail headroom (mV) | at least 0 | 98.9 | 67.0 | 134.3 | headroom bench, schematic |
-| Largest voltage across two nets (V) | at most 1.6 | 1.442 | | 1.576 | headroom bench, schematic |
+| Largest voltage across two nets (V) | at most 1.6 | 1.442 | 1.411 | 1.576 | headroom bench, schematic |
 | Buffer swing, worst band end (mVpp) | at least 400 | 711 | 634 | 716 | buffer bench, schematic |
 | Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 4.7 | | | pushing bench, schematic |
 | Phase noise at 1 MHz (dBc/Hz) | at most -108 | not built | | | model |
@@ -56,7 +56,8 @@ noise and the model agreement need the behavioural model, which is not built yet
 
 Frequency falls as the code rises and rises with vtune in every code. The varactor gate bias
 vref is 1.2 V. One nanosecond of whole-circuit transient takes about 0.095 s of CPU time
-(the 300 ns osc run at typical took 28.6 s on one thread). CI_TIME
+(a run of the osc deck at typical outside CI, 301 ns of transient, took 28.6 s of user time on one thread). The whole of
+`.ci/run`, from a clean clone with an empty HOME, took 449 s of wall time on 8 cores.
 
 ## Ports
 
