@@ -7,8 +7,8 @@ note says otherwise.
 Core amplitude below the 0.3 V floor
 ------------------------------------
 
-The first core used a pair of 20 um by 0.13 um devices and oscillated at only 0.29 V
-differential peak, under the 0.3 V floor below which the start-up measure refuses a run. The
+The stand-in core that first ran the benches used a pair of 20 um by 0.13 um devices and
+oscillated at only 0.29 V differential peak, under the 0.3 V floor below which the start-up measure refuses a run. The
 pair gave about 9 mS at 1.5 mA, so the small-signal loop gain gm R_diff / 2 was near 1 and the
 pair never switched the tail current fully. At this length gm/I of sg13_lv_nmos tops out near
 12 /V however wide the device is (a DC sweep at 1.5 mA gave 12.4 mS at 40 um and 17.7 mS at
@@ -28,14 +28,6 @@ the varactor moves from accumulation into depletion without ever reaching the mi
 tuning bench at typical then falls monotonically over the full 1.2 V in every code, and
 frequency rises with vtune.
 
-Bank switch nodes loaded by their bias devices
-----------------------------------------------
-
-Minimum-length bias devices on the bank switch nodes have an on-resistance of a few kilohm,
-which is close to the reactance of the switch junctions (about 2 kohm at 2.4 GHz) and would
-spoil the Q of every bank bit that is off. The pull-up and pull-down devices are 0.5 um by
-2 um, so their resistance stays far above that reactance.
-
 Tank inductance drifts over the ladder's band
 ---------------------------------------------
 
@@ -50,3 +42,19 @@ Bench output files were not numbered
 
 The first decks wrote `startup_code$end.txt`, which ngspice does not expand inside a word, so
 both band ends wrote one file. The decks now use the `{$end}` form.
+
+Committed tank netlist did not match a fresh build
+--------------------------------------------------
+
+The first full sign-off run failed its rebuilt check. The committed tank half differed from a
+fresh `make tank` in the fifth significant digit of every ladder element, because it had been
+written by an earlier state of the generator. The netlist was regenerated with `make tank`,
+and requirements.txt pins numpy at 2.4.6 so that the least-squares fit rebuilds to the same
+digits.
+
+Device-voltage goal saw no figure
+---------------------------------
+
+The goal on headroom.vmax_v ended in an error, because the sign-off command records only the
+figures of specification rows. vmax_v now has a project row of its own, device_voltage, and the
+goal bounds spec.device_voltage at 1.6 V.
