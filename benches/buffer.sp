@@ -1,31 +1,27 @@
 * Hutloc buffer bench
 
-* Band ends, bias settled and a 50 mV kick
-.param code=0 tune=1.2
+* Both band ends, bias settled and a kick
 .param en_start=1 t_enable=1n seed_charge=100f
 .include benches/harness.inc
-
-vsup vdd 0 {vdd}
-
-vvtune vtune_src 0 {tune}
-rvtune vtune_src vtune 1k
+.param band_end=0
+.param code={7*band_end} tune={tune_top+band_end*(tune_bottom-tune_top)}
 
 .control
 save x1.tankp x1.tankn outp outn
 set wr_singlescale
 set wr_vecnames
-foreach end 0 7
+foreach end 0 1
+  alterparam band_end=$end
   if $end = 0
-    alterparam tune=1.2
+    set name = top
   else
-    alterparam tune=0
+    set name = bottom
   end
-  alterparam code=$end
   reset
-  tran 1p 40n 0 5p
+  tran 1p 25n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   let vout = v(outp) - v(outn)
-  wrdata buffer_code{$end}.txt vdiff vout
+  wrdata buffer_{$name}.txt vdiff vout
 end
 .endc
 

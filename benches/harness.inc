@@ -2,11 +2,13 @@
 
 .include cells/hutloc.spice
 
-* Varactor gate reference, which keeps the varactors out of inversion so tuning never reverses
-.param vref_set=1.2
+* Varactor side
+* The varactors run on their accumulation side with vref at 1.2 V, so frequency rises with vtune.
+* The band top is code 0 at tune_top and the band bottom is code 7 at tune_bottom.
+.param vref_set=1.2 tune_top=1.2 tune_bottom=0
 
-* Bank bits from the code, b2 the MSB
-.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+* Supply
+vsup vdd 0 {vdd}
 
 * Reference current
 iiref vdd iref 100u
@@ -16,14 +18,18 @@ rref vdd iref 1meg
 vvref vref_src 0 {vref_set}
 rvref vref_src vref 1k
 
+* Tune voltage through 1 kohm
+vvtune vtune_src 0 {tune}
+rvtune vtune_src vtune 1k
+
 * Enable edge through 1 kohm, 50 ps
 ven en_src 0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+50p} {vdd})
 ren en_src en 1k
 
-* Bank code through 1 kohm
-vb2 b2_src 0 {bit2*vdd}
-vb1 b1_src 0 {bit1*vdd}
-vb0 b0_src 0 {bit0*vdd}
+* Bank code through 1 kohm, b2 the MSB
+vb2 b2_src 0 {floor(code/4)*vdd}
+vb1 b1_src 0 {(floor(code/2)-2*floor(code/4))*vdd}
+vb0 b0_src 0 {(code-2*floor(code/2))*vdd}
 rb2 b2_src b2 1k
 rb1 b1_src b1 1k
 rb0 b0_src b0 1k

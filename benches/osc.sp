@@ -1,18 +1,13 @@
 * Hutloc osc bench
 
 * Mid setting from the enable edge with a 1 mV seed
-.param code=3 tune=0.6
 .param en_start=0 t_enable=1n seed_charge=2.2f
 .include benches/harness.inc
-
-vsup vdd 0 {vdd}
-
-vvtune vtune_src 0 {tune}
-rvtune vtune_src vtune 1k
+.param code=3 tune=0.6
 
 .control
 save x1.tankp x1.tankn vsup#branch
-tran 1p 300n 0 5p
+tran 1p 150n 0 5p
 let vdiff = v(x1.tankp) - v(x1.tankn)
 let idd = -i(vsup)
 set wr_singlescale

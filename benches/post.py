@@ -9,11 +9,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hutloc import measure  # noqa: E402
 
-# Enable edge of the start-up decks (t_enable)
+# Enable edge and seed pulse of the harness (t_enable, 10 ps rise, 20 ps top, 10 ps fall)
 EDGE = 1e-9
+SEED_PULSE = 40e-12
 
 # Smallest seed that still counts as one, at the moment the tail turns on
 SEED_FLOOR_V = 10e-6
+
+# Settled window of the short kicked runs
+KICKED_WINDOW = 15e-9
+
+BAND_ENDS = ("top", "bottom")
+# Tune points as the span decks name their files
+SPAN_TUNES = "0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2".split()
 
 
 def run_folder():
@@ -34,10 +42,23 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
 
 
-def seed_of(time, vdiff):
-    """Largest differential voltage just after the seed pulse."""
-    chosen = (time >= EDGE) & (time <= EDGE + 0.4e-9)
-    return float(np.abs(vdiff[chosen]).max())
+def delivered(time, vdiff):
+    return measure.delivered(time, vdiff, EDGE, pulse=SEED_PULSE)
+
+
+def kicked_amplitude(time, vdiff, window=KICKED_WINDOW):
+    """Settled amplitude of a kicked run, refused when it died."""
+    final = measure.settled_amplitude(time, vdiff, window=window)
+    return measure.check_alive(final, delivered(time, vdiff), "kicked")
+
+
+def kicked_frequency(name, wave):
+    """Frequency over the settled window of a kicked run, and its amplitude."""
+    time, vdiff = wave["time"], wave["vdiff"]
+    amplitude = kicked_amplitude(time, vdiff)
+    frequency = measure.frequency(time, vdiff, time[-1] - KICKED_WINDOW) / 1e9
+    print(f"{name}: {frequency:.5f} GHz, {amplitude:.3f} V")
+    return frequency, amplitude
 
 
 def osc(folder):
@@ -45,23 +66,25 @@ def osc(folder):
     time, vdiff, idd = wave["time"], wave["vdiff"], wave["idd"]
     stop = time[-1]
 
-    amplitude = measure.settled_amplitude(time, vdiff)
+    seed = delivered(time, vdiff)
+    amplitude = measure.check_alive(measure.settled_amplitude(time, vdiff), seed, "seeded")
     figure("f_ghz", measure.frequency(time, vdiff, stop - 50e-9) / 1e9, 6)
     figure("idd_ma", window_mean(time, idd, stop - 20e-9, stop) * 1e3)
     figure("vdiff_pp_v", 2 * amplitude)
-    figure("seed_mv", seed_of(time, vdiff) * 1e3)
+    figure("seed_mv", seed * 1e3)
 
 
 def startup(folder):
-    t90s, seeds = {}, {}
-    for code in (0, 7):
-        settled = measure.read_wrdata(folder / f"settled_code{code}.txt")
-        final = measure.settled_amplitude(settled["time"], settled["vdiff"])
+    t90s, seeds, finals = {}, {}, {}
+    for end in BAND_ENDS:
+        settled = measure.read_wrdata(folder / f"settled_{end}.txt")
+        finals[end] = kicked_amplitude(settled["time"], settled["vdiff"])
 
-        wave = measure.read_wrdata(folder / f"startup_code{code}.txt")
+        wave = measure.read_wrdata(folder / f"startup_{end}.txt")
         time, vdiff, idd = wave["time"], wave["vdiff"], wave["idd"]
-        t90s[code] = measure.t90(time, vdiff, EDGE, final)
-        seeds[code] = seed_of(time, vdiff)
+        seeds[end] = delivered(time, vdiff)
+        measure.check_alive(measure.settled_amplitude(time, vdiff), seeds[end], "seeded")
+        t90s[end] = measure.t90(time, vdiff, EDGE, finals[end])
 
         # Check the seed is still there when the tail current turns on
         before = window_mean(time, idd, 0.2e-9, EDGE)
@@ -69,54 +92,61 @@ def startup(folder):
         turn_on = np.nonzero(idd >= before + 0.1 * (after - before))[0]
         turn_on = turn_on[time[turn_on] > EDGE]
         if len(turn_on) == 0:
-            raise measure.MeasureError(f"code {code}: supply current never steps up")
-        at_turn_on = abs(vdiff[turn_on[0]])
-        print(f"code {code}: final {final:.3f} V, t90 {t90s[code] * 1e9:.1f} ns, "
-              f"seed {seeds[code] * 1e3:.3f} mV, {at_turn_on * 1e6:.2f} uV when the tail turns on "
-              f"at {time[turn_on[0]] * 1e9:.2f} ns")
+            raise measure.MeasureError(f"{end}: supply current never steps up")
+        on_time = time[turn_on[0]]
+        at_turn_on = measure.envelope_at(time, vdiff, on_time)
+        print(f"{end}: settled {finals[end]:.3f} V, t90 {t90s[end] * 1e9:.1f} ns, "
+              f"seed {seeds[end] * 1e3:.3f} mV, {at_turn_on * 1e6:.2f} uV when the tail turns on "
+              f"at {on_time * 1e9:.2f} ns")
         if at_turn_on < SEED_FLOOR_V:
-            raise measure.MeasureError(f"code {code}: seed below {SEED_FLOOR_V * 1e6:.0f} uV at tail turn-on")
+            raise measure.MeasureError(f"{end}: seed below {SEED_FLOOR_V * 1e6:.0f} uV at tail turn-on")
 
     figure("t90_ns", measure.worst(t90s, "max")[1] * 1e9)
     figure("seed_mv", measure.worst(seeds, "min")[1] * 1e3)
+    figure("amplitude_min_v", measure.worst(finals, "min")[1])
 
 
 def tuning(folder):
-    bands, spans = {}, {}
+    bands, amplitudes = {}, {}
     for code in range(8):
-        wave = measure.read_wrdata(folder / f"tuning_code{code}.txt")
-        time, vdiff = wave["time"], wave["vdiff"]
-        tunes, freqs = [], []
-        for level, _, stop in measure.plateaus(time, wave["tune_level"], 0.0, 10e-9):
-            tunes.append(level)
-            freqs.append(measure.frequency(time, vdiff, stop - 10e-9, stop) / 1e9)
-        if len(tunes) != 13:
-            raise measure.MeasureError(f"code {code}: {len(tunes)} tune plateaus, 13 expected")
-
-        # Keep only the span where frequency moves one way
-        first, last = measure.monotonic_span(tunes, freqs)
-        spans[code] = tunes[last] - tunes[first]
-        bands[code] = (min(freqs[first:last + 1]), max(freqs[first:last + 1]))
-        print(f"code {code}: " + " ".join(f"{f:.4f}" for f in freqs)
-              + f" GHz, one-way from {tunes[first]:.1f} to {tunes[last]:.1f} V")
+        ends = []
+        for tune in ("0", "1.2"):
+            wave = measure.read_wrdata(folder / f"tuning_code{code}_tune{tune}.txt")
+            frequency, amplitudes[(code, tune)] = kicked_frequency(f"code {code} at {tune} V", wave)
+            ends.append(frequency)
+        bands[code] = (min(ends), max(ends))
 
     figure("f_low_ghz", min(low for low, _ in bands.values()), 6)
     figure("f_high_ghz", max(high for _, high in bands.values()), 6)
     pair, overlap = measure.adjacent_overlap_min(bands)
     print(f"smallest overlap between codes {pair}")
     figure("overlap_min_pct", overlap)
-    figure("monotonic_span_v", measure.worst(spans, "min")[1], 3)
+    figure("amplitude_min_v", measure.worst(amplitudes, "min")[1])
+
+
+def span(folder, code):
+    tunes, freqs = [], []
+    for tune in SPAN_TUNES:
+        wave = measure.read_wrdata(folder / f"span_tune{tune}.txt")
+        tunes.append(float(tune))
+        freqs.append(kicked_frequency(f"code {code} at {tune} V", wave)[0])
+
+    # Keep only the span where frequency moves one way
+    first, last = measure.monotonic_span(tunes, freqs)
+    print(f"code {code}: one-way from {tunes[first]:.1f} to {tunes[last]:.1f} V")
+    figure("monotonic_span_v", tunes[last] - tunes[first], 3)
 
 
 def buffer(folder):
-    swings = {}
-    for code in (0, 7):
-        wave = measure.read_wrdata(folder / f"buffer_code{code}.txt")
+    swings, finals = {}, {}
+    for end in BAND_ENDS:
+        wave = measure.read_wrdata(folder / f"buffer_{end}.txt")
         time = wave["time"]
-        measure.settled_amplitude(time, wave["vdiff"], window=15e-9)
-        swings[code] = 2 * measure.mean_amplitude(time, wave["vout"], time[-1] - 15e-9)
-        print(f"code {code}: {swings[code] * 1e3:.0f} mVpp differential")
+        finals[end] = kicked_amplitude(time, wave["vdiff"])
+        swings[end] = 2 * measure.mean_amplitude(time, wave["vout"], time[-1] - KICKED_WINDOW)
+        print(f"{end}: tank {finals[end]:.3f} V, {swings[end] * 1e3:.0f} mVpp differential out")
     figure("swing_min_mvpp", measure.worst(swings, "min")[1] * 1e3)
+    figure("amplitude_min_v", measure.worst(finals, "min")[1])
 
 
 def pushing(folder):
@@ -124,12 +154,9 @@ def pushing(folder):
     freqs = []
     for supply in supplies:
         wave = measure.read_wrdata(folder / f"pushing_{supply:.2f}.txt")
-        time, vdiff = wave["time"], wave["vdiff"]
-        measure.settled_amplitude(time, vdiff, window=15e-9)
-        freqs.append(measure.frequency(time, vdiff, time[-1] - 25e-9))
-        print(f"vdd {supply:.2f} V: {freqs[-1] / 1e9:.5f} GHz")
+        freqs.append(kicked_frequency(f"vdd {supply:.2f} V", wave)[0])
     slopes = {f"{supplies[k]:.2f}-{supplies[k + 1]:.2f}":
-              abs(freqs[k + 1] - freqs[k]) / (supplies[k + 1] - supplies[k]) / 1e6 for k in range(2)}
+              abs(freqs[k + 1] - freqs[k]) / (supplies[k + 1] - supplies[k]) * 1e3 for k in range(2)}
     figure("mhz_per_v", measure.worst(slopes, "max")[1])
 
 
@@ -142,19 +169,20 @@ def headroom(folder):
                                 top=float(supply))
     print(f"tail knee at {knee * 1e3:.0f} mV on the tail net")
 
-    margins, peaks = {}, {}
-    for code in (0, 7):
-        wave = measure.read_wrdata(folder / f"headroom_code{code}.txt")
+    margins, peaks, finals = {}, {}, {}
+    for end in BAND_ENDS:
+        wave = measure.read_wrdata(folder / f"headroom_{end}.txt")
         time = wave["time"]
-        measure.settled_amplitude(time, wave["vdiff"], window=15e-9)
-        steady = time >= time[-1] - 15e-9
+        finals[end] = kicked_amplitude(time, wave["vdiff"])
+        steady = time >= time[-1] - KICKED_WINDOW
         lowest = wave["tail_net"][steady].min()
-        margins[code] = lowest - knee
+        margins[end] = lowest - knee
         nets = np.vstack([wave[name][steady] for name in wave if name not in ("time", "vdiff")])
-        peaks[code] = float((nets.max(axis=0) - np.minimum(nets.min(axis=0), 0.0)).max())
-        print(f"code {code}: lowest tail net {lowest * 1e3:.0f} mV, largest span {peaks[code]:.3f} V")
+        peaks[end] = float((nets.max(axis=0) - np.minimum(nets.min(axis=0), 0.0)).max())
+        print(f"{end}: lowest tail net {lowest * 1e3:.0f} mV, largest span {peaks[end]:.3f} V")
     figure("tail_margin_mv", measure.worst(margins, "min")[1] * 1e3)
     figure("vmax_v", measure.worst(peaks, "max")[1])
+    figure("amplitude_min_v", measure.worst(finals, "min")[1])
 
 
 BENCHES = {"osc": osc, "startup": startup, "tuning": tuning, "buffer": buffer,
@@ -162,12 +190,16 @@ BENCHES = {"osc": osc, "startup": startup, "tuning": tuning, "buffer": buffer,
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    if len(argv) == 3 and argv[1] == "span" and argv[2] in [str(code) for code in range(8)]:
+        bench, arguments = span, (int(argv[2]),)
+    elif len(argv) == 2 and argv[1] in BENCHES:
+        bench, arguments = BENCHES[argv[1]], ()
+    else:
+        raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}} | post.py span CODE")
     try:
-        BENCHES[argv[1]](run_folder())
+        bench(run_folder(), *arguments)
     except measure.MeasureError as error:
-        print(f"{argv[1]}: measurement failed: {error}", file=sys.stderr)
+        print(f"{' '.join(argv[1:])}: measurement failed: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,14 +1,9 @@
 * Hutloc pushing bench
 
-* Mid setting at three supplies, bias settled and a 50 mV kick
-.param code=3 tune=0.6
+* Mid setting at three supplies, bias settled and a kick
 .param en_start=1 t_enable=1n seed_charge=100f
 .include benches/harness.inc
-
-vsup vdd 0 {vdd}
-
-vvtune vtune_src 0 {tune}
-rvtune vtune_src vtune 1k
+.param code=3 tune=0.6
 
 .control
 save x1.tankp x1.tankn
@@ -17,7 +12,7 @@ set wr_vecnames
 foreach supply 1.08 1.20 1.32
   alterparam vdd=$supply
   reset
-  tran 1p 40n 0 5p
+  tran 1p 25n 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   wrdata pushing_{$supply}.txt vdiff
 end

@@ -9,8 +9,8 @@ class MeasureError(ValueError):
     """A measurement that cannot give a trustworthy figure."""
 
 
-# Minimum settled amplitude that counts as oscillation, V differential peak
-DEAD_AMPLITUDE_V = 0.3
+# Smallest final amplitude that counts as alive, as a multiple of what the run delivered
+ALIVE_RATIO = {"seeded": 30.0, "kicked": 0.5}
 
 
 def read_wrdata(path, scale="time"):
@@ -100,22 +100,69 @@ def mean_amplitude(time, value, start, stop=None):
 def settled_amplitude(time, value, window=20e-9):
     """Final amplitude: mean envelope over the last window of a run."""
     time = np.asarray(time, dtype=float)
-    amplitude = mean_amplitude(time, value, time[-1] - window)
-    if amplitude < DEAD_AMPLITUDE_V:
+    return mean_amplitude(time, value, time[-1] - window)
+
+
+def delivered(time, value, edge, pulse=30e-12, window=1e-9, *, least=1e-6):
+    """Seed or kick a run delivered: largest |value| in the window after the charge pulse.
+
+    The window spans a few cycles, so a sample on a zero crossing cannot hide the ring.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    chosen = (time >= edge + pulse) & (time <= edge + pulse + window)
+    if chosen.sum() < 2:
         raise MeasureError(
-            f"final amplitude {amplitude * 1e3:.1f} mV is below {DEAD_AMPLITUDE_V} V, "
-            "so the oscillator did not start")
+            f"fewer than two samples between {(edge + pulse) * 1e9:.3g} ns and "
+            f"{(edge + pulse + window) * 1e9:.3g} ns after the charge pulse")
+    amplitude = float(np.abs(value[chosen]).max())
+    if not amplitude >= least:
+        raise MeasureError(
+            f"{amplitude * 1e6:.3g} uV after the charge pulse is below {least * 1e6:.3g} uV, "
+            "so no seed was delivered")
     return amplitude
+
+
+def check_alive(final, delivered_amplitude, kind):
+    """Return final, or raise when it is too small for what the run delivered.
+
+    kind 'seeded' starts from a ~1 mV seed and must grow 30 times; kind 'kicked' starts with the
+    bias settled and a kick below the settled amplitude, and must keep half the kick.
+    """
+    if kind not in ALIVE_RATIO:
+        raise ValueError(f"kind must be one of {sorted(ALIVE_RATIO)}, not {kind!r}")
+    if final is None or not math.isfinite(final) or final < 0:
+        raise MeasureError(f"final amplitude {final!r} is not a usable amplitude")
+    if delivered_amplitude is None or not math.isfinite(delivered_amplitude) or delivered_amplitude <= 0:
+        raise MeasureError(f"delivered amplitude {delivered_amplitude!r} gives nothing to compare against")
+    floor = ALIVE_RATIO[kind] * delivered_amplitude
+    if final < floor:
+        raise MeasureError(
+            f"final amplitude {final * 1e3:.3g} mV is below {floor * 1e3:.3g} mV "
+            f"({ALIVE_RATIO[kind]:g} times the {delivered_amplitude * 1e3:.3g} mV delivered), "
+            "so the oscillator did not start")
+    return final
+
+
+def envelope_at(time, value, at, span=1e-9):
+    """Half peak-to-peak of value over span centred on at."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    chosen = value[(time >= at - span / 2) & (time <= at + span / 2)]
+    if len(chosen) < 3:
+        raise MeasureError(f"fewer than three samples within {span * 1e9:.3g} ns of {at * 1e9:.3g} ns")
+    return 0.5 * float(chosen.max() - chosen.min())
 
 
 def t90(time, value, edge, final, window=20e-9, tolerance=0.1):
     """Time from edge to the last upward crossing of 90% of final.
 
     final comes from a separate run with the tail gate at its settled bias, because the
-    end of a start-up run can still be recovering from a slow bias filter.
+    end of a start-up run can still be recovering from a slow bias filter. The caller checks
+    that reference with check_alive.
     """
-    if final < DEAD_AMPLITUDE_V:
-        raise MeasureError(f"reference amplitude {final:.3f} V is below {DEAD_AMPLITUDE_V} V")
+    if final is None or not math.isfinite(final) or final <= 0:
+        raise MeasureError(f"reference amplitude {final!r} is not a positive number")
     times, amplitudes = envelope(time, value)
     if len(times) < 3:
         raise MeasureError("no oscillation cycles in the start-up run")
@@ -219,25 +266,46 @@ def plateaus(time, level, settle, min_length, tolerance=1e-3):
     return windows
 
 
-def knee_voltage(sweep, current, net, top, drop=0.02):
-    """Net voltage at which current falls drop below its value at sweep = top.
+def knee_voltage(sweep, current, net, top, drop=0.02, fit_span=0.15):
+    """Net voltage at which current first falls drop below its saturated line.
 
-    The sweep runs downward from above top, the operating point of the swept node.
+    The sweep runs downward from above top, the operating point of the swept node. The line is
+    fitted to current against net over the points within fit_span of the sweep's first point, so
+    an operating point already in triode gives a knee above its own net voltage.
     """
     sweep = np.asarray(sweep, dtype=float)
     current = np.asarray(current, dtype=float)
     net = np.asarray(net, dtype=float)
     if len(sweep) < 3 or np.any(np.diff(sweep) >= 0):
         raise MeasureError("the knee sweep must run downward with three or more points")
+    if len(current) != len(sweep) or len(net) != len(sweep):
+        raise MeasureError("the knee sweep needs one current and one net voltage per point")
     if not sweep[-1] < top <= sweep[0]:
         raise MeasureError(f"top {top} V lies outside the sweep")
-    plateau = np.interp(top, sweep[::-1], current[::-1])
-    if plateau <= 0:
-        raise MeasureError(f"no current at the top of the sweep ({plateau:.3g} A)")
-    level = (1 - drop) * plateau
-    below = np.nonzero((sweep < top) & (current < level))[0]
+    operating = np.interp(top, sweep[::-1], current[::-1])
+    if operating <= 0:
+        raise MeasureError(f"no current at the top of the sweep ({operating:.3g} A)")
+
+    # Fit the saturated top of the sweep
+    fitted = sweep >= sweep[0] - fit_span
+    if fitted.sum() < 3:
+        raise MeasureError(
+            f"only {fitted.sum()} sweep points within {fit_span} V of {sweep[0]} V, "
+            "three needed for the saturation fit")
+    if np.ptp(net[fitted]) <= 0:
+        raise MeasureError("the net voltage does not move over the saturation fit")
+    slope, intercept = np.polyfit(net[fitted], current[fitted], 1)
+    line = slope * net + intercept
+    if np.any(line[fitted] <= 0):
+        raise MeasureError("the saturation fit gives no current at the top of the sweep")
+
+    # Walk down to the first point under the line by drop
+    shortfall = current - (1 - drop) * line
+    below = np.nonzero(shortfall < 0)[0]
     if len(below) == 0:
         raise MeasureError("the current never falls below its knee level in the sweep")
     index = below[0]
-    fraction = (current[index - 1] - level) / (current[index - 1] - current[index])
+    if index == 0:
+        raise MeasureError("the first sweep point already lies below its saturation fit")
+    fraction = shortfall[index - 1] / (shortfall[index - 1] - shortfall[index])
     return net[index - 1] + fraction * (net[index] - net[index - 1])

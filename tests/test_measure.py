@@ -18,6 +18,17 @@ def startup_wave(tau_rise, final=0.42, seed=1e-3, frequency=2.44e9, stop=300e-9,
     return time, envelope * np.sin(2 * np.pi * frequency * time)
 
 
+EDGE = 1e-9
+
+
+def edge_ring(envelope_of, frequency=2.44e9, stop=40e-9, step=5e-12, edge=EDGE):
+    """Ring from the edge with the envelope given as a function of time since the edge."""
+    time = np.arange(0.0, stop, step)
+    since = np.maximum(time - edge, 0.0)
+    value = envelope_of(since) * np.sin(2 * np.pi * frequency * since)
+    return time, np.where(time >= edge, value, 0.0)
+
+
 # frequency
 
 def test_frequency_known_answer():
@@ -55,10 +66,142 @@ def test_amplitude_of_offset_signal_ignores_offset():
     assert measure.mean_amplitude(time, value + 0.05, 20e-9) == pytest.approx(0.42, rel=2e-3)
 
 
-def test_settled_amplitude_dead_start_fails():
+def test_settled_amplitude_applies_no_floor():
+    print("settled amplitude of a 50 mV ring is 50 mV, with no fixed floor")
     time, value = ring(amplitude=0.05)
+    assert measure.settled_amplitude(time, value) == pytest.approx(0.05, rel=2e-3)
+
+
+def test_dead_start_fails():
+    print("a seeded run left at its 1 mV seed did not start")
+    time, value = edge_ring(lambda since: np.full_like(since, 1e-3), stop=300e-9)
+    seed = measure.delivered(time, value, EDGE)
+    assert seed == pytest.approx(1e-3, rel=2e-2)
     with pytest.raises(measure.MeasureError, match="did not start"):
-        measure.settled_amplitude(time, value)
+        measure.check_alive(measure.settled_amplitude(time, value), seed, "seeded")
+
+
+# delivered seed or kick
+
+def test_delivered_known_answer_on_a_zero_crossing():
+    print("1 mV ring whose sample at the end of the charge pulse is a zero crossing")
+    step = 5e-12
+    time = np.arange(0, 12000) * step
+    pulse_end = 206
+    assert time[pulse_end] == pytest.approx(EDGE + 30e-12, abs=1e-15)
+    value = 1e-3 * np.sin(2 * np.pi * 2.44e9 * (np.arange(12000) - pulse_end) * step)
+    value[time < EDGE] = 0.0
+    # Grow later, past the window, which must not count
+    value[time > 5e-9] *= 400
+    assert value[pulse_end] == 0.0
+    assert measure.delivered(time, value, EDGE) == pytest.approx(1e-3, rel=2e-2)
+
+
+def test_delivered_missing_seed_pulse_fails():
+    print("a run with no seed pulse stays at zero after the edge")
+    time = np.arange(0.0, 300e-9, 5e-12)
+    value = np.where(time > EDGE, 1e-9 * np.sin(2 * np.pi * 2.44e9 * time), 0.0)
+    with pytest.raises(measure.MeasureError, match="no seed"):
+        measure.delivered(time, value, EDGE)
+
+
+def test_delivered_without_samples_fails():
+    print("a run that ends before the charge pulse has nothing to read")
+    time = np.arange(0.0, EDGE, 5e-12)
+    with pytest.raises(measure.MeasureError, match="fewer than two samples"):
+        measure.delivered(time, np.full_like(time, 1e-3), EDGE)
+
+
+# start check
+
+def test_kicked_decaying_wave_fails():
+    print("a 50 mV kick that decays did not start")
+    time, value = edge_ring(lambda since: 0.05 * np.exp(-since / 20e-9))
+    kick = measure.delivered(time, value, EDGE)
+    assert kick == pytest.approx(0.05, rel=2e-2)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.check_alive(measure.settled_amplitude(time, value), kick, "kicked")
+
+
+def test_seeded_decaying_wave_fails():
+    print("a 1 mV seed that decays did not start")
+    time, value = edge_ring(lambda since: 1e-3 * np.exp(-since / 50e-9), stop=300e-9)
+    seed = measure.delivered(time, value, EDGE)
+    assert seed == pytest.approx(1e-3, rel=2e-2)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.check_alive(measure.settled_amplitude(time, value), seed, "seeded")
+
+
+def test_kicked_live_wave_at_0_29_v_passes():
+    print("a 50 mV kick that settles at 0.29 V differential peak is alive")
+    final = 0.29
+
+    # Hold the kick for 2 ns, so the delivered window sees no growth yet
+    def rise(since):
+        growing = np.maximum(since - 2e-9, 0.0)
+        return final / (1 + (final / 0.05 - 1) * np.exp(-growing / 2e-9))
+
+    time, value = edge_ring(rise)
+    kick = measure.delivered(time, value, EDGE)
+    assert kick == pytest.approx(0.05, rel=2e-2)
+    amplitude = measure.settled_amplitude(time, value)
+    assert measure.check_alive(amplitude, kick, "kicked") == amplitude
+    assert amplitude == pytest.approx(final, rel=2e-3)
+
+
+def test_seeded_live_wave_passes():
+    print("a 1 mV seed that settles at 0.42 V is alive")
+    time, value = startup_wave(5e-9)
+    seed = measure.delivered(time, value, 0.0)
+    amplitude = measure.settled_amplitude(time, value)
+    assert measure.check_alive(amplitude, seed, "seeded") == pytest.approx(0.42, rel=2e-3)
+
+
+@pytest.mark.parametrize("kind, given, dead, alive", [
+    ("seeded", 1e-3, 0.029, 0.031),
+    ("kicked", 0.05, 0.024, 0.026),
+])
+def test_alive_threshold(kind, given, dead, alive):
+    print(f"{kind}: {dead} V is dead and {alive} V alive after {given * 1e3:g} mV")
+    assert measure.check_alive(alive, given, kind) == alive
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.check_alive(dead, given, kind)
+
+
+def test_alive_bad_input_fails():
+    print("a start check with nothing delivered, no final value or an unknown kind must raise")
+    with pytest.raises(measure.MeasureError):
+        measure.check_alive(0.42, 0.0, "seeded")
+    with pytest.raises(measure.MeasureError):
+        measure.check_alive(float("nan"), 1e-3, "seeded")
+    with pytest.raises(measure.MeasureError):
+        measure.check_alive(0.42, None, "kicked")
+    with pytest.raises(ValueError, match="kind"):
+        measure.check_alive(0.42, 1e-3, "started")
+
+
+# envelope at one moment
+
+def test_envelope_at_a_zero_crossing():
+    print("96 uV ring read at a sample that is exactly a zero crossing")
+    step = 5e-12
+    index = np.arange(20000)
+    time = index * step
+    at_index = 8000
+    value = 96e-6 * np.sin(2 * np.pi * 2.44e9 * (index - at_index) * step)
+    # Grow well away from the moment, which must not count
+    value[time > time[at_index] + 5e-9] *= 4000
+    at = time[at_index]
+    one_sample = abs(value[np.argmin(np.abs(time - at))])
+    assert one_sample < 1e-9
+    assert measure.envelope_at(time, value, at) == pytest.approx(96e-6, rel=2e-2)
+
+
+def test_envelope_at_outside_the_run_fails():
+    print("an envelope read where the run has no samples must raise")
+    time, value = ring(stop=10e-9)
+    with pytest.raises(measure.MeasureError, match="fewer than three samples"):
+        measure.envelope_at(time, value, 20e-9)
 
 
 # t90
@@ -115,9 +258,21 @@ def test_t90_dead_wave_fails():
 
 
 def test_t90_dead_reference_fails():
+    print("a reference run whose kick decays must not set the t90 level")
+    time, value = edge_ring(lambda since: 0.05 * np.exp(-since / 5e-9), stop=60e-9)
+    final = measure.settled_amplitude(time, value)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.check_alive(final, measure.delivered(time, value, EDGE), "kicked")
     time, value = startup_wave(5e-9)
-    with pytest.raises(measure.MeasureError, match="below"):
-        measure.t90(time, value, 0.0, 0.05)
+    with pytest.raises(measure.MeasureError, match="settled amplitude"):
+        measure.t90(time, value, 0.0, final)
+
+
+def test_t90_missing_reference_fails():
+    time, value = startup_wave(5e-9)
+    for final in (0.0, -0.42, float("nan"), None):
+        with pytest.raises(measure.MeasureError, match="reference amplitude"):
+            measure.t90(time, value, 0.0, final)
 
 
 # worst-of
@@ -245,23 +400,56 @@ def test_read_wrdata_without_header_fails(tmp_path):
 
 # tail knee
 
-def knee_sweep():
-    sweep = np.arange(1.4, 0.19, -0.005)
+def knee_sweep(top_slope=0.0, step=0.005):
+    sweep = np.arange(1.4, 0.19, -step)
     net = np.clip(sweep - 0.5, 0.0, None)
-    # Hand answer: current = 3 mA * min(1, net / 0.3), so 2% below plateau at net = 0.294 V
-    current = 3e-3 * np.minimum(1.0, net / 0.3)
+    current = 3e-3 * np.minimum(1.0, net / 0.3) * (1 + top_slope * net)
     return sweep, current, net
 
 
 def test_knee_known_answer():
+    print("knee of a flat plateau")
+    # Hand answer: current = 3 mA * min(1, net / 0.3), so 2% below plateau at net = 0.294 V
     sweep, current, net = knee_sweep()
     assert measure.knee_voltage(sweep, current, net, top=1.2) == pytest.approx(0.294, abs=1e-3)
+
+
+def test_knee_of_a_sloped_saturation():
+    print("knee of a saturated region that rises 10% per volt")
+    # Hand answer: the fit over net 0.75 to 0.9 V is the line 3 mA * (1 + 0.1 net) exactly. Below
+    # net 0.3 V current / line = net / 0.3, which is 0.98 at net = 0.294 V. A level 2% under the
+    # 3.21 mA at top = 1.2 V (net 0.7 V) would instead be met in saturation, at net 0.486 V.
+    sweep, current, net = knee_sweep(top_slope=0.1)
+    assert measure.knee_voltage(sweep, current, net, top=1.2) == pytest.approx(0.294, abs=1e-3)
+
+
+def test_knee_above_a_triode_operating_point():
+    print("operating point at sweep 0.75 V, tail net 0.25 V, inside the knee")
+    sweep, current, net = knee_sweep()
+    top = 0.75
+    operating_net = top - 0.5
+    margin = operating_net - measure.knee_voltage(sweep, current, net, top=top)
+    # Hand answer: 0.25 V - 0.294 V = -44 mV
+    assert margin == pytest.approx(-0.044, abs=1e-3)
+
+
+def test_knee_fit_window_too_short_fails():
+    print("a sweep with two points in its saturation fit window must raise")
+    sweep, current, net = knee_sweep(step=0.1)
+    with pytest.raises(measure.MeasureError, match="saturation fit"):
+        measure.knee_voltage(sweep, current, net, top=1.2)
 
 
 def test_knee_sweep_upward_fails():
     sweep, current, net = knee_sweep()
     with pytest.raises(measure.MeasureError, match="downward"):
         measure.knee_voltage(sweep[::-1], current[::-1], net[::-1], top=1.2)
+
+
+def test_knee_top_outside_the_sweep_fails():
+    sweep, current, net = knee_sweep()
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.knee_voltage(sweep, current, net, top=1.5)
 
 
 def test_knee_never_reached_fails():

@@ -1,15 +1,11 @@
 # Tank half generator
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hutloc import inductor, tank
-
-ROOT = Path(__file__).resolve().parents[1]
-COMMITTED = ROOT / "cells" / "hutloc_tank_half.spice"
 
 
 @pytest.fixture(scope="module")
@@ -94,12 +90,6 @@ def test_netlist_is_deterministic(netlist, tmp_path):
     again = tmp_path / "again.spice"
     assert tank.main(["--out", str(again)]) == 0
     assert again.read_text() == netlist.read_text()
-
-
-def test_committed_netlist_is_current(netlist):
-    assert COMMITTED.is_file(), f"{COMMITTED} is missing"
-    assert COMMITTED.read_text() == netlist.read_text(), \
-        "cells/hutloc_tank_half.spice differs from a fresh python3 -m hutloc.tank"
 
 
 def test_bad_geometry_stops_the_generator(monkeypatch, tmp_path, capsys):

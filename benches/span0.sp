@@ -1,0 +1,6 @@
+* Hutloc one-way span, code 0
+
+.param code=0
+.include benches/span.inc
+
+.end

@@ -1,0 +1,6 @@
+* Hutloc one-way span, code 2
+
+.param code=2
+.include benches/span.inc
+
+.end

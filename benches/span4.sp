@@ -1,0 +1,6 @@
+* Hutloc one-way span, code 4
+
+.param code=4
+.include benches/span.inc
+
+.end

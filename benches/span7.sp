@@ -1,0 +1,6 @@
+* Hutloc one-way span, code 7
+
+.param code=7
+.include benches/span.inc
+
+.end
