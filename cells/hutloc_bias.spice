@@ -2,7 +2,7 @@
 .subckt hutloc_bias iref en tailg bufbias vdd vss
 
 * Mirror the reference
-* 4 um in 2 fingers, so the 120 um core tail runs at 30x and the 64 um buffer tail at 16x iref
+* 4 um in 2 fingers, so the 108 um core tail runs at 27x and the 64 um buffer tail at 16x iref
 xdiode iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * Invert the enable

@@ -58,3 +58,56 @@ Device-voltage goal saw no figure
 The goal on headroom.vmax_v ended in an error, because the sign-off command records only the
 figures of specification rows. vmax_v now has a project row of its own, device_voltage, and the
 goal bounds spec.device_voltage at 1.6 V.
+
+Bank pull devices in RF mode stopped the transient
+--------------------------------------------------
+
+With the bank's pull devices written in the kit's RF mode, because they share b0 to b2 with
+the RF switches, the first whole-circuit run at typical stopped at 10 fs with "timestep too
+small" at node b1. It stopped the same way with method=gear and reltol=1e-4. Each switch gate is
+now fed from its bit through its own rppd of about 10 kohm (g0 to g2). The pull devices stay on
+b0 to b2 as plain devices, which the extraction will keep, and the switch gate floats at RF,
+which lowers the on-state loss.
+
+Varactor Q on the RF model
+--------------------------
+
+On the RF model, written one instance a finger, the first cut's varactor (0.5 um long) had a Q
+of 3.8 at its high-capacitance end in an AC run at 2.44 GHz at typical, 734 fF for 100 um. Its
+well resistance sets the Q, and that falls with length: at 0.25 um the Q was 10.5 but the
+capacitance ratio fell from 2.6 to 2.0. Wide fingers add gate resistance (10.5, 9.1, 8.3 and 4.7
+for 4, 8, 10 and 20 um fingers at 0.25 um). The varactor is now 12 fingers of 14 um by 0.35 um
+a side. With its 40 um coupling cmim the branch gives 588 fF at Q 6.1 at tune 0 and 297 fF at
+Q 18.8 at 1.2 V (AC run of the branch, typical).
+
+Sub-bands lost their overlap on the short varactor
+--------------------------------------------------
+
+The first band on the RF view used 8 fingers of 16 um by 0.25 um a side with a 37 um coupling
+cmim. Its sub-bands were 38 to 58 MHz wide against steps of 41 to 59 MHz, so adjacent codes
+left gaps of 7 to 11% at typical (16 sub-band ends, kicked runs, schematic). The varactor and
+its coupling capacitor were enlarged to 168 um and 40 um, which gives sub-bands of 72 to 108 MHz
+and overlaps of 43 to 45% at typical, and the fixed and bank capacitors were re-centred for the
+crossings (ss at -40 C with cap bcs, ff at 85 C with cap wcs).
+
+CPU time of the RF fingers
+--------------------------
+
+A whole-circuit nanosecond cost 0.26 s of CPU with plain devices and 1.35 s with 66 RF fingers
+(pair 8, switches 28, varactors 30) under method=gear and reltol=1e-4, which the first RF runs
+used. ngspice's default integration (trapezoidal, reltol 1e-3, 5 ps largest step) took 0.72 s
+and moved the frequency at code 3, 0.6 V by 0.7 MHz against the tight settings. Gear at reltol
+1e-3 and a 10 ps step moved it by 8.5 MHz, so it was not used. The switches now use 48 um
+fingers (1, 2 and 4 for bits 0 to 2), the varactors 12 a side and the pair 4 a side. These 38 RF
+fingers cost 0.40 to 0.69 s a nanosecond over the corners and crossings (kicked 25 ns runs at the band
+ends, schematic).
+
+Tank peak at the device limit at fast_hot
+-----------------------------------------
+
+The first full sign-off run on the RF view gave device_voltage 1.601 V at fast_hot, over the
+1.6 V limit. At the top of the band (code 0, tune 1.2 V) the better varactor Q raised the
+differential swing to 0.56 V peak, so the tank nodes reached 1.598 V above vss with vdd at
+1.32 V, and the bank gates sat at -3 mV. The tail was cut from 30 to 27 times the reference
+(108 um), so the core runs at 2.7 mA. A kicked run at fast_hot then gave 0.493 V peak at the
+band top, about 1.57 V on the tank nodes (scratch run of the band ends, schematic).

@@ -32,9 +32,10 @@ project.
    * - R3
      - A dead start gives a final amplitude near zero, whose 90% is met at once.
      - high
-     - t90 is the last upward crossing of 90% of the settled amplitude, and an amplitude below
-       0.3 V differential peak fails the measure.
-     - The t90 tests of the measurement library (dead and decaying waveforms must fail).
+     - t90 is the last upward crossing of 90% of the settled amplitude, and a seeded run that
+       ends below 30 times its seed fails the measure (see W2 below).
+     - The t90 and start-up tests of the measurement library (dead and decaying waveforms must
+       fail).
    * - R4
      - A 40 ns filter gives t90 of 200 to 216 ns at slow_cold.
      - high
@@ -126,8 +127,8 @@ shows it, and the table gives the outcome.
      - vref is 1.2 V, so the varactor runs from accumulation into depletion and never reaches
        its capacitance minimum (-0.25 V to 0 V gate-to-well over the corners). With vref at 0 V
        the schematic still reversed by 0.1 MHz at the bottom of the range.
-     - The tuning bench steps vtune by 0.1 V at every corner, takes coverage and overlap from the
-       one-way span only, and the project's tuning_monotonic row requires that span to be 1.2 V.
+     - One span bench a code steps vtune by 0.1 V at every corner, and the project's rows
+       tuning_monotonic_code0 to tuning_monotonic_code7 require each one-way span to be 1.2 V.
    * - S3
      - The planned coil of 2.5 turns at 2 um spacing breaks the TopMetal2 rule of 5 um between
        lines wider than 5 um that run together for over 50 um.
@@ -136,3 +137,123 @@ shows it, and the table gives the outcome.
        with that limit, gives 0.99 nH in 1.5 turns, 36 um wide at 5 um spacing, and the bank and
        core are sized on it.
      - The generator's bad-input tests and its known-answer tests.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would, with runs that switched the kit's RF mode on device
+group by device group, and a second reading checked the revised plan for faults between its
+parts. The table gives each case, its fix in this design, and the test or run that covers it.
+Runs named here are listed with their figures in the README and in the design failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The devices that carry tank current ran on the kit's plain model, which leaves out gate,
+       well and junction resistance and non-quasi-static charge. The RF mode raised the bottom of
+       the band past 2.36 GHz at fast_hot.
+     - high
+     - Pair, bank switches and varactors are RF-mode devices (rfmode=1), and the switched and
+       varactor range was regrown and re-centred on that view.
+     - Every row of signoff/hutloc.toml, run on the RF-mode schematic.
+   * - V2
+     - The tuning staircase read a varactor bias that was still moving, and waiting for it
+       would not fit CI.
+     - medium
+     - Every tune point starts from its own operating point and runs 20 ns with a 15 ns window.
+     - The tuning and span benches. The span bench of code 3 read 2.46512 GHz at 0.6 V against
+       2.46511 GHz from osc, typical, schematic.
+   * - V3
+     - The seed left at tail turn-on was read from one sample, which can fall on a zero
+       crossing.
+     - low
+     - The seed is read from the envelope around the turn-on time.
+     - test_envelope_at_a_zero_crossing in the measurement tests, and the startup bench.
+   * - V4
+     - The tail knee was taken against the operating point, so the headroom row could not fail
+       in triode.
+     - high
+     - The knee is 2% below a line fitted over the saturated top of the sweep.
+     - test_knee_above_a_triode_operating_point (a negative margin) and the headroom bench.
+   * - V5
+     - The top of the band at slow_cold had no room for the drawn core's wiring.
+     - high
+     - The fixed cmim is 2.6 pF a side, so it can be trimmed by the extracted tank-node
+       capacitance. The trim and the goal on the wiring are not built yet.
+     - Not built yet (the drawn core).
+   * - V6
+     - A fixed 0.3 V dead-start floor sat just under the lowest real amplitude.
+     - medium
+     - Replaced by W2.
+     - The tests of W2.
+   * - V7
+     - The planned model-moving fault may not move the phase noise past its limit.
+     - high
+     - Replaced by W3.
+     - Not built yet (the model and its fault).
+   * - V8
+     - vref sits above vdd at 1.08 V, and the varactors run on their accumulation side.
+     - medium
+     - The datasheet states the operating region, the vref range and its noise requirement.
+     - Not built yet (the datasheet and the model's vref sensitivity).
+   * - V9
+     - The coil's inductance formula is used outside its width range.
+     - medium
+     - The datasheet states that a drawn coil must be sized to the electrical model.
+     - Not built yet (the datasheet).
+   * - V10
+     - The specification's own rule measurements (LU.b and wide-line spacing) were dropped.
+     - low
+     - The layout script prints both as margins.
+     - Not built yet (the layout script).
+   * - V11
+     - The RF model gives a many-finger instance a far lower Q than its fingers apart, and the
+       side of the varactor was chosen on the plain model.
+     - high
+     - Every RF device is written one instance a finger. The side was compared again on that
+       form, and the accumulation side was kept (see the design failure notes).
+     - The varactor side comparison in the design failure notes.
+   * - V12
+     - RF fingers set the CPU time, and the extraction simulates every drawn finger.
+     - high
+     - 38 RF fingers in all (pair 8, switches 7, varactors 24), the tail in 12 fingers, and the
+       kit's default integration settings.
+     - The CPU time of a nanosecond and the CI wall time in the README.
+   * - W1
+     - CI could not fit 30 minutes, and one tuning run alone passed its time-out.
+     - high
+     - The tuning bench runs the 16 sub-band ends, the one-way span runs one bench a code,
+       start-up runs 120 ns, kicked benches 20 to 25 ns, osc 150 ns, and the knee sweep runs in
+       its own deck.
+     - The CI wall time in the README.
+   * - W2
+     - A floor at 30 times the seed would void every kicked bench.
+     - high
+     - Each run reads the seed or kick it delivered from the envelope after the pulse. A seeded
+       run is dead below 30 times its seed, a kicked run below half its kick.
+     - test_kicked_decaying_wave_fails, test_seeded_decaying_wave_fails,
+       test_delivered_missing_seed_pulse_fails and test_kicked_live_wave_at_0_29_v_passes.
+   * - W3
+     - Neither planned mirror slip can be caught.
+     - high
+     - The slip is searched by the diode's width from 1:20 toward 1:15 by faulted model runs.
+     - Not built yet (the model and its fault).
+   * - W4
+     - The band-edge margin is smaller than the spread of the crossings.
+     - medium
+     - The band is set so that the top stays at or above 2.54 GHz at ff, 85 C, cap wcs and the
+       bottom at or below 2.34 GHz at ss, -40 C, cap bcs.
+     - make crossings, recorded in the corner crossings page.
+   * - W5
+     - The band-end benches hard-coded the accumulation side.
+     - medium
+     - vref and the tune voltages of the band top and bottom are set once in the bench harness,
+       and every band-end bench takes them from there.
+     - The startup, buffer and headroom benches.
