@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tank sim test pytest signoff clean
+.PHONY: all tank sim test pytest signoff clean crossings seed10
 
 all: tank
 
@@ -40,6 +40,29 @@ signoff: tank
 	echo "== pending"; cat signoff/pending; \
 	echo "== verdicts"; cat build/verdicts.txt; \
 	exit $$status
+
+# Run the shortest benches at every corner crossing
+crossings:
+	@mkdir -p build/crossings
+	@failed=""; \
+	for bench in $(or $(CROSSINGS_BENCHES),tuning startup buffer headroom); do \
+	  for corner in $(or $(CROSSINGS_CORNERS),ss_cold_cap_bcs ff_hot_cap_wcs ff_hot_low_supply tt_cap_wcs tt_cap_bcs ss_cold_cap_typ ff_hot_cap_typ); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
+	      | tee build/crossings/$$bench.$$corner.log; \
+	    code=$${PIPESTATUS[0]}; \
+	    rm -rf build/crossings/$$bench.$$corner; \
+	    cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
+	    [ $$code -eq 0 ] || failed="$$failed $$bench/$$corner"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi; \
+	echo "== every crossing ran"
+
+# Compare start-up from a 10 mV seed with the 1 mV seed at typical
+seed10:
+	signoff sim records/seed10.toml startup10 --corner typical --samples 0
+	signoff sim signoff/hutloc.toml startup --corner typical --samples 0
 
 test: pytest signoff
 

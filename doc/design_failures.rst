@@ -98,7 +98,7 @@ A whole-circuit nanosecond cost 0.26 s of CPU with plain devices and 1.35 s with
 used. ngspice's default integration (trapezoidal, reltol 1e-3, 5 ps largest step) took 0.72 s
 and moved the frequency at code 3, 0.6 V by 0.7 MHz against the tight settings. Gear at reltol
 1e-3 and a 10 ps step moved it by 8.5 MHz, so it was not used. The switches now use 48 um
-fingers (1, 2 and 4 for bits 0 to 2), the varactors 12 a side and the pair 4 a side. These 38 RF
+fingers (1, 2 and 4 for bits 0 to 2), the varactors 12 a side and the pair 4 a side. These 39 RF
 fingers cost 0.40 to 0.69 s a nanosecond over the corners and crossings (kicked 25 ns runs at the band
 ends, schematic).
 
@@ -111,3 +111,52 @@ differential swing to 0.56 V peak, so the tank nodes reached 1.598 V above vss w
 1.32 V, and the bank gates sat at -3 mV. The tail was cut from 30 to 27 times the reference
 (108 um), so the core runs at 2.7 mA. A kicked run at fast_hot then gave 0.493 V peak at the
 band top, about 1.57 V on the tank nodes (scratch run of the band ends, schematic).
+
+Varactor side on the RF view
+----------------------------
+
+The specification names an inversion-mode varactor, so both sides were compared on the same
+drawn varactor (12 fingers of 14 um by 0.35 um a side, RF mode, with its 40 um coupling cmim).
+The inversion side runs with vref at 0 V, where frequency falls as vtune rises. The whole-circuit
+runs were made with signoff sim on the schematic of the 3.0 mA tail (the commit before the tail
+was cut to 2.7 mA), with the band ends of the harness set for each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Accumulation, typical
+     - Inversion, typical
+     - Inversion, slow_cold
+     - Inversion, fast_hot
+   * - osc swing at code 3, 0.6 V (Vpp)
+     - 1.023
+     - 0.930
+     - 0.944
+     - 0.926
+   * - Lowest and highest frequency (GHz)
+     - 2.2213, 2.6608
+     - 2.2132, 2.6608
+     - 2.1278, 2.5656
+     - 2.3093, 2.7636
+   * - Smallest overlap (%)
+     - 43.3
+     - 49.9
+     - 46.2
+     - 53.0
+   * - One-way span, every code (V)
+     - 1.2
+     - 1.1
+     - 1.0
+     - 1.1
+
+The accumulation side gave 1.2 V of one-way span at every code and corner, 1.038 Vpp at
+slow_cold and 1.010 Vpp at fast_hot in osc. On the inversion side the frequency rises again
+from 1.1 to 1.2 V in every code and corner (40 to 80 kHz), because the capacitance peaks at a
+tune voltage of 1.10 to 1.15 V, and at slow_cold it also rises from 0 to 0.1 V (0.4 to 0.6 MHz),
+because the capacitance minimum lies at a gate-to-well voltage of -0.25 V. Keeping that side
+one-way would need vref below vss. The inversion side also does 80% of its tuning between 0.2
+and 0.6 V, at up to 334 MHz/V, and only a few MHz a step above 0.8 V. Its branch Q at the
+high-capacitance end is 12.4 against 6.1, but its Q falls to 9.5 in the transition, where
+code 3 at 0.6 V sits. The accumulation side is kept, with vref at 1.2 V, and no row was eased
+for either side.

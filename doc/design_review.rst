@@ -223,7 +223,7 @@ Runs named here are listed with their figures in the README and in the design fa
    * - V12
      - RF fingers set the CPU time, and the extraction simulates every drawn finger.
      - high
-     - 38 RF fingers in all (pair 8, switches 7, varactors 24), the tail in 12 fingers, and the
+     - 39 RF fingers in all (pair 8, switches 7, varactors 24), the tail in 12 fingers, and the
        kit's default integration settings.
      - The CPU time of a nanosecond and the CI wall time in the README.
    * - W1

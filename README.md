@@ -3,10 +3,11 @@
 Hutloc is a 2.4 GHz LC VCO hard block on IHP SG13G2 for a low-power radio transceiver. An
 NMOS cross-coupled pair with an NMOS tail drives a centre-tapped tank, fed at its tap from vdd.
 A three-bit cap_cmim bank selects one of eight sub-bands and an AC-coupled PMOS varactor pair
-tunes within it. A CML buffer, AC-coupled from the tank, drives a divider input of 25 fF per
-side. The bias block mirrors a 100 uA reference into the tail through an RC noise filter that
-stays charged while the block is disabled, so the oscillator starts within a few nanoseconds
-of the enable edge.
+tunes within it. The varactors run on their accumulation side, so frequency rises with vtune.
+A CML buffer, AC-coupled from the tank, drives a divider input of 25 fF per side. The bias
+block mirrors a 100 uA reference into the 2.7 mA tail through an RC noise filter that stays
+charged while the block is disabled, so the oscillator starts within a few nanoseconds of the
+enable edge.
 
 ```
                  vdd (centre tap)
@@ -29,35 +30,48 @@ CMOS Processes* (Christensen and Jørgensen, Sections 3 to 5).
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`signoff run signoff/hutloc.toml`) on the schematic netlists
-(every block as transistors, the core not yet drawn or extracted), at the corners of the
-specification: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
-1.32 V, 85 C). Mismatch figures are the worst of 8 fixed-seed samples at typical. The phase
-noise and the model agreement need the behavioural model, which is not built yet.
+All figures below come from the sign-off run of `.ci/run` on a clean clone
+(`signoff run signoff/hutloc.toml`, 2026-12-25). They are schematic figures: every block is
+transistors, and every device that carries tank current (pair, bank switches, varactors) is in
+the kit's RF mode, one instance a drawn finger, as the extraction of the drawn core will
+simulate it. The core is not drawn or extracted yet. The corners are typical (tt, 1.20 V,
+27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Mismatch figures are the
+range of 8 fixed-seed samples at typical. The phase noise and the model agreement need the
+behavioural model, which is not built yet.
 
-| Row | Limit | typical | slow_cold | fast_hot | Source |
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.471 | 2.376 | 2.578 | osc bench, schematic |
-| Differential swing at code 3, 0.6 V (Vpp) | | 0.880 | 0.821 | 0.932 | osc bench, schematic |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.68 | 4.59 | 4.76 | osc bench, schematic |
-| Lowest frequency (GHz) | at most 2.36 | 2.218 | 2.129 | 2.319 | tuning bench, schematic |
-| Highest frequency (GHz) | at least 2.52 | 2.680 | 2.576 | 2.793 | tuning bench, schematic |
-| Smallest adjacent-code overlap (%) | at least 20 | 35.2 | 29.2 | 40.7 | tuning bench, schematic |
-| Tuning, worst of 8 mismatch samples | as above | 2.219, 2.679 GHz, 34.9% | | | tuning bench, schematic |
-| One-way tune span (V) | at least 1.2 | 1.2 | 1.2 | 1.2 | tuning bench, schematic |
-| Start-up t90 (ns) | at most 200 | 45.7 | 47.8 | 46.0 | startup bench, schematic |
-| Start-up t90, worst of 8 mismatch samples (ns) | at most 200 | 46.2 | | | startup bench, schematic |
-| Tail headroom (mV) | at least 0 | 98.9 | 67.0 | 134.3 | headroom bench, schematic |
-| Largest voltage across two nets (V) | at most 1.6 | 1.442 | 1.411 | 1.576 | headroom bench, schematic |
-| Buffer swing, worst band end (mVpp) | at least 400 | 711 | 634 | 716 | buffer bench, schematic |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 4.7 | | | pushing bench, schematic |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.4647 | 2.3752 | 2.5643 | osc |
+| Differential swing at code 3, 0.6 V (Vpp) | | 0.895 | 0.907 | 0.884 | osc |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.81 | 4.89 | osc |
+| Lowest frequency (GHz) | at most 2.36 | 2.2200 | 2.1344 | 2.3161 | tuning |
+| Highest frequency (GHz) | at least 2.52 | 2.6603 | 2.5643 | 2.7651 | tuning |
+| Smallest adjacent-code overlap (%) | at least 20 | 43.7 | 39.1 | 47.8 | tuning |
+| Tuning, 8 mismatch samples | as above | low 2.2196 to 2.2201 GHz, high 2.6599 to 2.6607 GHz, overlap 43.6 to 44.0% | | | tuning |
+| One-way tune span, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7 |
+| Smallest settled amplitude at a sub-band end (V peak) | | 0.345 | 0.358 | 0.327 | tuning |
+| Start-up t90 (ns) | at most 200 | 43.5 | 43.0 | 46.3 | startup |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.1 to 43.7 | | | startup |
+| Tail headroom (mV) | at least 0 | 205.7 | 78.6 | 336.4 | headroom |
+| Largest voltage across two nets (V) | at most 1.6 | 1.450 | 1.426 | 1.568 | headroom |
+| Buffer swing, worst band end (mVpp) | at least 400 | 682 | 641 | 646 | buffer |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 6.0 | | | pushing |
 | Phase noise at 1 MHz (dBc/Hz) | at most -108 | not built | | | model |
 | Model frequency error (%) | at most 1 | not built | | | model |
 
-Frequency falls as the code rises and rises with vtune in every code. The varactor gate bias
-vref is 1.2 V. One nanosecond of whole-circuit transient takes about 0.095 s of CPU time
-(a run of the osc deck at typical outside CI, 301 ns of transient, took 28.6 s of user time on one thread). The whole of
-`.ci/run`, from a clean clone with an empty HOME, took 449 s of wall time on 8 cores.
+The supply current is judged at 1.2 V and 27 C with each corner's process. The span bench of
+code 3 read 2.46462 GHz at 0.6 V at typical, 0.09 MHz from osc, although each tune point starts
+from its own operating point with a kick and osc starts from the enable edge.
+
+One nanosecond of whole-circuit transient takes about 0.49 s of CPU time on this schematic, 39
+RF fingers in all (the osc bench at typical outside CI, two runs of 150 ns, 148 s of user time).
+The whole sign-off run of this configuration took 122 minutes of CPU time. CI_LINE
+
+Two records are kept outside CI. `make crossings` runs the tuning, startup, buffer and headroom
+benches at the corner crossings, and the corner crossings page (doc/crossings.rst) holds its
+figures. `make seed10` compares start-up from a 10 mV seed with the 1 mV seed. The design review
+table (doc/design_review.rst) and the design failure notes (doc/design_failures.rst) record how
+the design got here, the varactor side comparison among them.
 
 ## Ports
 
@@ -66,7 +80,7 @@ vref is 1.2 V. One nanosecond of whole-circuit transient takes about 0.095 s of 
 | vdd, vss | supply | 1.08 to 1.32 V | Tank centre tap, buffer, bias |
 | en | CMOS input | 0 or vdd | High starts the oscillator. Low turns off the tail and the buffer, while the reference keeps the bias filter charged |
 | iref | current input | 100 uA | Reference current into the mirror diode |
-| vref | voltage input | 1.2 V | Varactor gate bias, which keeps the varactors out of inversion |
+| vref | voltage input | 1.2 V | Varactor gate bias, which keeps the varactors on their accumulation side so tuning never reverses |
 | vtune | voltage input | 0 to 1.2 V | Source, drain and n-well of both varactors |
 | b2, b1, b0 | CMOS inputs, static | 0 or vdd | Sub-band code, b2 the MSB. Code 0 is the highest band. Code 3 at 0.6 V tune is mid-band |
 | outp, outn | CML outputs | | To the divider, 25 fF per side |
@@ -84,6 +98,8 @@ list, `signoff/pending`.
 | `make sim` | Runs the osc bench at the typical corner and prints its figures |
 | `make test` | Generates the tank, runs pytest, then `signoff run` on each configuration in `signoff/`, and ends with each verdict |
 | `make tank` | Generates the tank half into `build/tank/` |
+| `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
+| `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -92,8 +108,9 @@ list, `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `cells/` | One subcircuit a file. `hutloc_tank_half.spice` is generated, the others are hand-written |
-| `benches/` | ngspice decks, their shared harness and `post.py`, which turns waveforms into figures |
+| `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, and `headroom.py`, which runs the knee and swing decks of the headroom bench |
 | `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements) |
-| `signoff/` | `hutloc.toml`, the locked limits copy `hutloc.limits.toml`, and `pending` |
+| `signoff/` | `hutloc.toml`, the locked copies `hutloc.limits.toml` and `hutloc_core.limits.toml`, and `pending` |
+| `records/` | Configurations of the runs kept outside CI: the corner crossings and the 10 mV seed |
 | `tests/` | pytest for the generator and the measurements |
-| `doc/` | Design review table and design failure notes |
+| `doc/` | Design review table, design failure notes and the corner crossings |
