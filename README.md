@@ -47,7 +47,7 @@ behavioural model, which is not built yet.
 | Lowest frequency (GHz) | at most 2.36 | 2.2200 | 2.1344 | 2.3161 | tuning |
 | Highest frequency (GHz) | at least 2.52 | 2.6603 | 2.5643 | 2.7651 | tuning |
 | Smallest adjacent-code overlap (%) | at least 20 | 43.7 | 39.1 | 47.8 | tuning |
-| Tuning, 8 mismatch samples | as above | low 2.2196 to 2.2201 GHz, high 2.6599 to 2.6607 GHz, overlap 43.6 to 44.0% | | | tuning |
+| Tuning, 8 mismatch samples | as above | low 2.2196 to 2.2201 GHz, high 2.6599 to 2.6607 GHz, overlap 43.55 to 43.98% | | | tuning |
 | One-way tune span, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7 |
 | Smallest settled amplitude at a sub-band end (V peak) | | 0.345 | 0.358 | 0.327 | tuning |
 | Start-up t90 (ns) | at most 200 | 43.5 | 43.0 | 46.3 | startup |
@@ -65,7 +65,8 @@ from its own operating point with a kick and osc starts from the enable edge.
 
 One nanosecond of whole-circuit transient takes about 0.49 s of CPU time on this schematic, 39
 RF fingers in all (the osc bench at typical outside CI, two runs of 150 ns, 148 s of user time).
-The whole sign-off run of this configuration took 122 minutes of CPU time. CI_LINE
+A whole `signoff run signoff/hutloc.toml` outside CI took 122 minutes of user CPU time.
+`.ci/run` on a clean clone with an empty HOME took 999 s of wall time on 8 cores.
 
 Two records are kept outside CI. `make crossings` runs the tuning, startup, buffer and headroom
 benches at the corner crossings, and the corner crossings page (doc/crossings.rst) holds its
