@@ -249,23 +249,6 @@ def adjacent_overlap_min(bands):
     return worst(overlaps, "min")
 
 
-def plateaus(time, level, settle, min_length, tolerance=1e-3):
-    """Windows (start, stop) where level holds within tolerance for min_length.
-
-    The first settle seconds of each window are dropped.
-    """
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    windows = []
-    start = 0
-    for index in range(1, len(level) + 1):
-        if index == len(level) or abs(level[index] - level[start]) > tolerance:
-            if time[index - 1] - time[start] >= min_length:
-                windows.append((float(level[start]), time[start] + settle, time[index - 1]))
-            start = index
-    return windows
-
-
 def knee_voltage(sweep, current, net, top, drop=0.02, fit_span=0.15):
     """Net voltage at which current first falls drop below its saturated line.
 

@@ -352,17 +352,6 @@ def test_monotonic_span_bad_input_fails():
         measure.monotonic_span([0.0, 0.1], [2.4])
 
 
-# plateaus
-
-def test_plateaus_known_answer():
-    time = np.arange(0, 40e-9, 0.1e-9)
-    level = np.where(time < 20e-9, 0.0, 0.1)
-    windows = measure.plateaus(time, level, settle=3e-9, min_length=10e-9)
-    assert len(windows) == 2
-    assert windows[0][0] == 0.0 and windows[1][0] == pytest.approx(0.1)
-    assert windows[1][1] == pytest.approx(23e-9, abs=0.2e-9)
-
-
 # reading waveforms
 
 def test_read_wrdata(tmp_path):
