@@ -4,9 +4,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tank sim test pytest signoff clean crossings seed10
+.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10
 
-all: tank
+all: tank layout
 
 # Generate the tank half from the inductor model
 tank: build/tank/hutloc_tank_half.spice
@@ -19,15 +19,25 @@ build/tank/hutloc_tank_half.spice: hutloc/inductor.py hutloc/tank.py
 cells/hutloc_tank_half.spice: build/tank/hutloc_tank_half.spice
 	cp $< $@
 
+# Draw the core
+layout: build/gds/hutloc_core.gds
+
+build/gds/hutloc_core.gds: layout/hutloc_core.py
+	$(PYTHON) layout/hutloc_core.py --out $@
+
+# Plot the drawn core
+plots: build/gds/hutloc_core.gds
+	$(PYTHON) layout/plot.py build/gds/hutloc_core.gds doc/layout.png
+
 # Run osc at the typical corner
-sim: tank
+sim: tank layout
 	signoff sim signoff/hutloc.toml osc --corner typical
 
-pytest: tank
+pytest: tank layout
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration and end with each verdict
-signoff: tank
+signoff: tank layout
 	@mkdir -p build
 	@status=0; rm -f build/verdicts.txt; \
 	for config in $(CONFIGS); do \
@@ -42,7 +52,7 @@ signoff: tank
 	exit $$status
 
 # Run the shortest benches at every corner crossing
-crossings:
+crossings: tank layout
 	@mkdir -p build/crossings
 	@failed=""; \
 	for bench in $(or $(CROSSINGS_BENCHES),tuning startup buffer headroom); do \
@@ -60,7 +70,7 @@ crossings:
 	echo "== every crossing ran"
 
 # Compare start-up from a 10 mV seed with the 1 mV seed at typical
-seed10:
+seed10: tank layout
 	signoff sim records/seed10.toml startup10 --corner typical --samples 0
 	signoff sim signoff/hutloc.toml startup --corner typical --samples 0
 

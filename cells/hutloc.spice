@@ -12,7 +12,9 @@ xbias iref en tailg bufbias vdd vss hutloc_bias
 xbuffer tankp tankn outp outn bufbias vdd vss hutloc_buffer
 
 * Estimated wire loads
-* These stand for routing only, so they are plain capacitors and leave the schematic once the core is extracted.
+* These stand for the routing between blocks, outside the drawn core: the tank nodes' runs to the
+* coil and the buffer, the tail gate from the bias block and the buffer outputs. The core's own
+* wiring comes from its extraction, so none of it is estimated here.
 cwire_tankp tankp vss 20f
 cwire_tankn tankn vss 20f
 cwire_tailg tailg vss 5f

@@ -23,9 +23,10 @@ xpairn3 tankn tankp tail vss sg13_lv_nmos w=20u l=0.13u ng=1 rfmode=1
 xtail tail tailg vss vss sg13_lv_nmos w=108u l=1u ng=12
 
 * Fixed tank capacitance
-* carries most of the tank and is the part trimmed once the wiring is extracted
-xfixp tankp vss cap_cmim w=42.03u l=42.03u
-xfixn tankn vss cap_cmim w=42.03u l=42.03u
+* Trimmed on the extracted core from 42.03 um, 34 fF a side more, which centres the band
+* between the crossing margins once the drawing has narrowed it.
+xfixp tankp vss cap_cmim w=42.3u l=42.3u
+xfixn tankn vss cap_cmim w=42.3u l=42.3u
 
 * Bank switch gates
 * Each switch gate is fed through its own rppd, so the pull devices sit on another gate net and

@@ -160,3 +160,45 @@ and 0.6 V, at up to 334 MHz/V, and only a few MHz a step above 0.8 V. Its branch
 high-capacitance end is 12.4 against 6.1, but its Q falls to 9.5 in the transition, where
 code 3 at 0.6 V sits. The accumulation side is kept, with vref at 1.2 V, and no row was eased
 for either side.
+
+Band top fell on the first extraction
+-------------------------------------
+
+The first drawn core passed DRC and LVS, but on its extraction the tuning bench at typical
+topped out at 2.5937 GHz against 2.6603 GHz on the schematic, while the bottom moved only from
+2.2200 to 2.2347 GHz. Scaled by the schematic's corner spread, the top at slow_cold would have
+fallen to about 2.50 GHz, under the 2.52 GHz limit. The loss sat in the bank's off state. Each
+switch finger's source and drain strips were strapped from Metal1 to Metal3 over their 48 um,
+and every finger had its sKp strip on the left, so the strips of two neighbouring fingers also
+faced each other across the tank. The extraction gave 97 fF between s2p and s2n, 35 fF for bit
+1, 17 fF for bit 0 and 9 to 14 fF between the bits, which the off switch puts in series with
+each bank capacitor. Four changes were tried in turn (signoff sim on the extracted core, tuning
+at typical unless named otherwise):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - s2p to s2n (fF)
+     - Result
+   * - Straps on Metal1 to Metal2
+     - 64
+     - top 2.6201 GHz
+   * - Every other finger turned round, so that neighbouring strips lie on one side of the tank
+     - 48
+     - top 2.6403 GHz, bottom 2.2347 GHz. Every row met at the three corners, but at the
+       crossings the bottom read 2.3430 GHz at ss_cold_cap_bcs and the top 2.5362 GHz at
+       ff_hot_cap_wcs, 3 and 4 MHz past the design's own margins of 2.34 and 2.54 GHz
+   * - Straps on Metal1 alone
+     - 23
+     - top 2.5570 GHz at ff_hot_cap_wcs, bottom still 2.3430 GHz at ss_cold_cap_bcs
+   * - Fixed cmim trimmed from 42.03 to 42.3 um square, 34 fF a side
+     - 23
+     - bottom 2.3349 GHz at ss_cold_cap_bcs and top 2.5442 GHz at ff_hot_cap_wcs, inside both
+       margins
+
+The extraction is capacitance only, so it does not see the straps' resistance. Estimated from
+Metal1's 0.11 ohm a square, a 0.6 um strip of 48 um fed at one end adds about 3 ohm to each
+side of a finger, against about 20 ohm for the finger's channel (taking 1 kohm um), which
+lowers the estimated Q of bit 2's branch from about 28 to 25 while the coil holds the tank's Q
+near 8. No simulation covers this estimate.

@@ -64,7 +64,9 @@ project.
      - high
      - The model-moving fault is a mirror diode with twice its fingers. The layout fault belongs
        to a configuration of kind analog.
-     - Not built yet (listed as pending).
+     - The layout fault (one tankn-side bank capacitor drawn 10% narrow), a [[fault]] of
+       signoff/hutloc_core.toml that LVS catches. The model-moving fault is not built yet and
+       is listed as pending.
    * - R9
      - The planned tank half cannot come out of the reference paper's formulas.
      - high
@@ -186,8 +188,13 @@ Runs named here are listed with their figures in the README and in the design fa
      - The top of the band at slow_cold had no room for the drawn core's wiring.
      - high
      - The fixed cmim is 2.6 pF a side, so it can be trimmed by the extracted tank-node
-       capacitance. The trim and the goal on the wiring are not built yet.
-     - Not built yet (the drawn core).
+       capacitance. On the drawn core the extraction adds wiring at the band top and drops the
+       schematic's pre-layout estimates at the bottom, so the band narrows. Once the bank's
+       switch strips were redrawn (see the design failure notes) the fixed cmim was trimmed from
+       42.03 to 42.3 um square, 34 fF a side more, which centres the band between the crossing
+       margins. A goal bounds hutloc_core.wiring_fF at 650 fF.
+     - The tuning rows on the extracted core at every corner, and the wiring goal in
+       signoff/hutloc_core.toml.
    * - V6
      - A fixed 0.3 V dead-start floor sat just under the lowest real amplitude.
      - medium
@@ -211,8 +218,10 @@ Runs named here are listed with their figures in the README and in the design fa
    * - V10
      - The specification's own rule measurements (LU.b and wide-line spacing) were dropped.
      - low
-     - The layout script prints both as margins.
-     - Not built yet (the layout script).
+     - The layout script prints both as margins of the drawn core, and sign-off's DRC stays the
+       check.
+     - The output of `make layout`, and the known-answer tests of both measurements in
+       tests/test_layout.py.
    * - V11
      - The RF model gives a many-finger instance a far lower Q than its fingers apart, and the
        side of the varactor was chosen on the plain model.
@@ -224,8 +233,8 @@ Runs named here are listed with their figures in the README and in the design fa
      - RF fingers set the CPU time, and the extraction simulates every drawn finger.
      - high
      - 39 RF fingers in all (pair 8, switches 7, varactors 24), the tail in 12 fingers, and the
-       kit's default integration settings.
-     - The CPU time of a nanosecond and the CI wall time in the README.
+       kit's default integration settings. Extraction is capacitance only.
+     - The CPU time of a nanosecond on the extracted core and the CI wall time in the README.
    * - W1
      - CI could not fit 30 minutes, and one tuning run alone passed its time-out.
      - high

@@ -74,6 +74,34 @@ figures. `make seed10` compares start-up from a 10 mV seed with the 1 mV seed. T
 table (doc/design_review.rst) and the design failure notes (doc/design_failures.rst) record how
 the design got here, the varactor side comparison among them.
 
+## Layout
+
+![Drawn core](doc/layout.png)
+
+The core (pair, tail, bank and varactors with their capacitors) is drawn by
+`layout/hutloc_core.py` with the kit's PCells, one device at a time, and `make layout` writes
+it to `build/gds/hutloc_core.gds`. It is 131.7 um wide and 166.4 um tall, mirror-symmetric about
+a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the
+axis, with the fixed capacitors beside them. The bank switches stand on the axis above them,
+with each bit's capacitors on both sides, and the varactors and their coupling capacitors
+are at the top. Each tank node joins its capacitors' top plates on a TopMetal1 spine. A ptap
+ring on vss surrounds the core, and the ports are labelled on metal at its edges (tankp and
+tankn on TopMetal1, tailg on Metal2 at the bottom, vtune and vref on Metal3 at the top, and b2
+to b0 and vdd on Metal3 at the left).
+
+The bank switches' strips are strapped on Metal1 alone, and every other switch finger is
+turned round, so that no two strips on opposite sides of the tank face each other across a
+gap between fingers. Both keep the switches' off-state coupling, which lowers the band top,
+near the transistors' own.
+
+`signoff run signoff/hutloc_core.toml` runs the kit's DRC decks and LVS on the drawn core,
+extracts its capacitance and runs its one row, the balance of the two tank nodes. The script
+also prints two of the kit's rules as margins of the drawn core, which the DRC still judges:
+the farthest N+ area outside a well lies 9.00 um from a substrate tie (LU.b allows 20 um), and
+the smallest space beside a wide line is 0.35 um on Metal1 (0.22 um needed), 0.30 um on Metal2
+to Metal4 (0.24 um) and 0.60 um on Metal5 (0.24 um), with 0.97 um beside the Metal5 plates over
+10 um wide (0.6 um). No TopMetal2 is drawn.
+
 ## Ports
 
 | Pin | Kind | Range | Function |
@@ -97,8 +125,10 @@ list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the osc bench at the typical corner and prints its figures |
-| `make test` | Generates the tank, runs pytest, then `signoff run` on each configuration in `signoff/`, and ends with each verdict |
+| `make test` | Generates the tank, draws the core, runs pytest, then `signoff run` on each configuration in `signoff/`, and ends with each verdict |
 | `make tank` | Generates the tank half into `build/tank/` |
+| `make layout` | Draws the core into `build/gds/hutloc_core.gds` and prints its LU.b and wide-line margins |
+| `make plots` | Plots the drawn core into `doc/layout.png` |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 
@@ -111,7 +141,8 @@ list, `signoff/pending`.
 | `cells/` | One subcircuit a file. `hutloc_tank_half.spice` is generated, the others are hand-written |
 | `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, and `headroom.py`, which runs the knee and swing decks of the headroom bench |
 | `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements) |
-| `signoff/` | `hutloc.toml`, the locked copies `hutloc.limits.toml` and `hutloc_core.limits.toml`, and `pending` |
+| `layout/` | `hutloc_core.py`, which draws the core with the kit's PCells, and `plot.py`, which plots it |
+| `signoff/` | `hutloc.toml` (every row, with the drawn core extracted), `hutloc_core.toml` (DRC, LVS and the tank balance of the drawn core), the locked copies `hutloc.limits.toml` and `hutloc_core.limits.toml`, and `pending` |
 | `records/` | Configurations of the runs kept outside CI: the corner crossings and the 10 mV seed |
-| `tests/` | pytest for the generator and the measurements |
-| `doc/` | Design review table, design failure notes and the corner crossings |
+| `tests/` | pytest for the generator, the measurements and the layout's rule margins, and `faults/`, the planted layout fault |
+| `doc/` | Design review table, design failure notes, the corner crossings and `layout.png`, the drawn core |
