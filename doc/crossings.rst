@@ -11,11 +11,12 @@ What was run
 
 The configuration ``records/crossings.toml`` is of kind models and holds the seven crossings
 below in place of the specification's corners. It repeats the cells, the tuning, startup,
-buffer and headroom benches and their rows from the sign-off configuration. Each bench ran once
-at each crossing with fixed seeds and no mismatch sample. The netlists are the schematic of
-commit c4b3fff (tail of 108 um, 2.7 mA), in which every device that carries tank current is in
-the kit's RF mode, one instance a drawn finger. Nothing was extracted. The figures come from
-``make crossings``, run on Fri 25 Dec 2026 between 09:18 and 09:39 UTC.
+buffer and headroom benches and their rows from the sign-off configuration, with the drawn core
+extracted as in sign-off (capacitance only) and the tank halves, bias block and buffer as
+schematic. Each bench ran once at each crossing with fixed seeds and no mismatch sample. The
+netlists are those of commit 4bbc823, in which every device that carries tank current is in the
+kit's RF mode, one instance a drawn finger. The figures come from ``make crossings``, run on
+Fri 25 Dec 2026 between 11:46 and 12:09 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +66,8 @@ You can repeat the run with ``make crossings``. It runs the 28 simulations one a
 writes each one's output to ``build/crossings/BENCH.CROSSING.log`` with its run folder beside
 it, and ends non-zero if any simulation failed once all of them have run. Split the runs by
 bench if you run them in parallel, for example ``make crossings CROSSINGS_BENCHES=tuning``,
-because two runs of one bench share a run folder. The figures below came from three such
-slices, which took 21 minutes (tuning), 18 minutes (startup) and 8 minutes (buffer and
-headroom) of wall time side by side.
+because two runs of one bench share a run folder. The figures below came from four such
+slices, one a bench, which took 23 minutes of wall time side by side.
 
 Results
 -------
@@ -92,89 +92,88 @@ smallest differential peak of the tuning bench's sixteen band-end runs.
      - vmax_v
      - Failed
    * - ss_cold_cap_bcs
-     - 2.32695
-     - 2.77753
-     - 48.04
-     - 0.3931
-     - 38.47
-     - 504.2
-     - 79.23
-     - 1.436
+     - 2.3349
+     - 2.7673
+     - 48.05
+     - 0.4103
+     - 39.48
+     - 511.6
+     - 80.16
+     - 1.448
      - none
    * - ff_hot_cap_wcs
-     - 2.12476
-     - 2.55479
-     - 39.59
-     - 0.2679
-     - 52.27
-     - 730.3
-     - 335.7
-     - 1.551
+     - 2.1309
+     - 2.5442
+     - 38.78
+     - 0.2886
+     - 52.01
+     - 760.4
+     - 336.3
+     - 1.557
      - none
    * - ff_hot_low_supply
-     - 2.31561
-     - 2.76188
-     - 48.19
-     - 0.3092
-     - 48.07
-     - 609.2
-     - 116.1
-     - 1.407
+     - 2.3238
+     - 2.7524
+     - 48.17
+     - 0.3300
+     - 47.62
+     - 632.3
+     - 116.7
+     - 1.418
      - none
    * - tt_cap_wcs
-     - 2.13013
-     - 2.56062
-     - 39.38
-     - 0.3199
-     - 46.25
-     - 745.4
-     - 205.4
-     - 1.442
+     - 2.1360
+     - 2.5498
+     - 38.69
+     - 0.3367
+     - 46.60
+     - 764.9
+     - 206.0
+     - 1.448
      - none
    * - tt_cap_bcs
-     - 2.32229
-     - 2.77281
-     - 48.03
-     - 0.3648
-     - 40.35
-     - 608.4
-     - 206.0
-     - 1.459
+     - 2.3302
+     - 2.7625
+     - 48.19
+     - 0.3831
+     - 40.73
+     - 623.1
+     - 206.8
+     - 1.467
      - none
    * - ss_cold_cap_typ
-     - 2.22439
-     - 2.66442
-     - 43.57
-     - 0.3766
-     - 40.65
-     - 574.4
-     - 78.9
-     - 1.431
+     - 2.2312
+     - 2.6538
+     - 43.16
+     - 0.3924
+     - 41.78
+     - 583.5
+     - 79.69
+     - 1.441
      - none
    * - ff_hot_cap_typ
-     - 2.21426
-     - 2.65360
-     - 43.73
-     - 0.3006
-     - 50.09
-     - 699.7
-     - 336.1
-     - 1.559
+     - 2.2214
+     - 2.6432
+     - 43.23
+     - 0.3215
+     - 49.66
+     - 725.9
+     - 336.7
+     - 1.566
      - none
 
-All 28 simulations ran and every row and margin was met. The band margins hold by 13 MHz at
-ss_cold_cap_bcs and by 15 MHz at ff_hot_cap_wcs. Of the rows, tuning_low and tuning_high come
-closest, 33 MHz and 35 MHz inside their limits at those two crossings, and device_voltage is
-41 mV under its limit at ff_hot_cap_typ. The smallest overlap is between codes 3 and 4 at
-every crossing.
+All 28 simulations ran and every row and margin was met. The band margins hold by 5.1 MHz at
+ss_cold_cap_bcs and by 4.2 MHz at ff_hot_cap_wcs, after the fixed capacitor was trimmed for
+them on the extracted core (see the design failure notes). Of the rows, tuning_low and
+tuning_high come closest, 25.1 MHz and 24.2 MHz inside their limits at those two crossings,
+and device_voltage is 34 mV under its limit at ff_hot_cap_typ.
 
-The tuning bench reads a lower amplitude than the other benches at the same band end (0.2679 V
-against 0.3085 V at ff_hot_cap_wcs, code 7 at 0 V), although the two waveforms are the same
-and both reach 0.314 V. Its runs last 20 ns, so the last 15 ns over which the amplitude is
-taken begin while the oscillation is still growing. The frequency reads a little low there for
-the same reason: two hand-run kicked runs of the same point, outside signoff, gave 2.12511 GHz
-over the last 15 ns of 20 ns and 2.12686 GHz over the last 15 ns of 40 ns, 1.8 MHz apart,
-against the 15 MHz margin at this crossing.
+The tuning bench reads a lower amplitude than the other benches at the same band end (0.2886 V
+against 0.3274 V at ff_hot_cap_wcs, code 7 at 0 V). Its runs last 20 ns, so the last 15 ns over
+which the amplitude is taken begin while the oscillation is still growing. The frequency reads
+a little low there for the same reason. Two kicked runs of the same point on the schematic of
+commit c4b3fff, outside signoff, gave 2.12511 GHz over the last 15 ns of 20 ns and 2.12686 GHz
+over the last 15 ns of 40 ns, 1.8 MHz apart.
 
 Start-up from a 10 mV seed
 --------------------------
@@ -182,7 +181,7 @@ Start-up from a 10 mV seed
 ``make seed10`` runs the startup bench at typical twice, first from a 10 mV seed
 (configuration ``records/seed10.toml``, seed charges of 19 fC and 26.8 fC at the top and
 bottom of the band) and then from the 1 mV seed of the sign-off configuration. It was run on
-Fri 25 Dec 2026 at 09:26 UTC, on the same schematic as the crossings.
+Fri 25 Dec 2026 at 12:10 UTC, on the same netlists as the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +189,8 @@ Fri 25 Dec 2026 at 09:26 UTC, on the same schematic as the crossings.
    * - Seed
      - t90_ns at typical
    * - 10 mV
-     - 43.44
+     - 43.72
    * - 1 mV
-     - 43.49
+     - 43.69
 
-The larger seed moves t90 by 0.05 ns. It reaches the large-signal amplitude about 5 ns sooner
-at the bottom of the band, but both envelopes agree within 2 mV from 30 ns on, and the last
-crossing of 90% falls on the slow rise that follows.
+The larger seed moves t90 by 0.03 ns. The envelopes themselves were not compared in this run.

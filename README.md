@@ -30,43 +30,45 @@ CMOS Processes* (Christensen and Jørgensen, Sections 3 to 5).
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` on a clean clone
-(`signoff run signoff/hutloc.toml`, 2026-12-25). They are schematic figures: every block is
-transistors, and every device that carries tank current (pair, bank switches, varactors) is in
-the kit's RF mode, one instance a drawn finger, as the extraction of the drawn core will
-simulate it. The core is not drawn or extracted yet. The corners are typical (tt, 1.20 V,
-27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Mismatch figures are the
-range of 8 fixed-seed samples at typical. The phase noise and the model agreement need the
-behavioural model, which is not built yet.
+All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit 4bbc823
+(`signoff run signoff/hutloc.toml` and `signoff run signoff/hutloc_core.toml`, 2026-12-25).
+Every bench simulates the whole circuit with the drawn core extracted (capacitance only) and
+the tank halves, the bias block and the buffer as schematic. Every device that carries tank
+current (pair, bank switches, varactors) is in the kit's RF mode, one instance a drawn finger.
+The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
+1.32 V, 85 C). Mismatch figures are the range of 8 fixed-seed samples at typical. The phase
+noise and the model agreement need the behavioural model, which is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.4647 | 2.3752 | 2.5643 | osc |
-| Differential swing at code 3, 0.6 V (Vpp) | | 0.895 | 0.907 | 0.884 | osc |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.81 | 4.89 | osc |
-| Lowest frequency (GHz) | at most 2.36 | 2.2200 | 2.1344 | 2.3161 | tuning |
-| Highest frequency (GHz) | at least 2.52 | 2.6603 | 2.5643 | 2.7651 | tuning |
-| Smallest adjacent-code overlap (%) | at least 20 | 43.7 | 39.1 | 47.8 | tuning |
-| Tuning, 8 mismatch samples | as above | low 2.2196 to 2.2201 GHz, high 2.6599 to 2.6607 GHz, overlap 43.55 to 43.98% | | | tuning |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.4616 | 2.3712 | 2.5625 | osc |
+| Differential swing at code 3, 0.6 V (Vpp) | | 0.920 | 0.929 | 0.914 | osc |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.83 | 4.87 | osc |
+| Lowest frequency (GHz) | at most 2.36 | 2.2268 | 2.1402 | 2.3244 | tuning |
+| Highest frequency (GHz) | at least 2.52 | 2.6497 | 2.5535 | 2.7549 | tuning |
+| Smallest adjacent-code overlap (%) | at least 20 | 43.4 | 38.3 | 47.8 | tuning |
+| Tuning, 8 mismatch samples | as above | low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62% | | | tuning |
 | One-way tune span, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7 |
-| Smallest settled amplitude at a sub-band end (V peak) | | 0.345 | 0.358 | 0.327 | tuning |
-| Start-up t90 (ns) | at most 200 | 43.5 | 43.0 | 46.3 | startup |
-| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.1 to 43.7 | | | startup |
-| Tail headroom (mV) | at least 0 | 205.7 | 78.6 | 336.4 | headroom |
-| Largest voltage across two nets (V) | at most 1.6 | 1.450 | 1.426 | 1.568 | headroom |
-| Buffer swing, worst band end (mVpp) | at least 400 | 682 | 641 | 646 | buffer |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 6.0 | | | pushing |
+| Smallest settled amplitude at a sub-band end (V peak) | | 0.362 | 0.373 | 0.348 | tuning |
+| Start-up t90 (ns) | at most 200 | 43.7 | 44.1 | 45.9 | startup |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.5 to 44.0 | | | startup |
+| Tail headroom (mV) | at least 0 | 206.3 | 79.3 | 337.1 | headroom |
+| Largest voltage across two nets (V) | at most 1.6 | 1.457 | 1.435 | 1.576 | headroom |
+| Buffer swing, worst band end (mVpp) | at least 400 | 699 | 652 | 669 | buffer |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.1 | | | pushing |
+| Tank balance, codes 0 and 7 (%) | at most 1 | 0.012 | 0.011 | 0.013 | balance |
 | Phase noise at 1 MHz (dBc/Hz) | at most -108 | not built | | | model |
 | Model frequency error (%) | at most 1 | not built | | | model |
 
-The supply current is judged at 1.2 V and 27 C with each corner's process. The span bench of
-code 3 read 2.46462 GHz at 0.6 V at typical, 0.09 MHz from osc, although each tune point starts
-from its own operating point with a kick and osc starts from the enable edge.
+The supply current is judged at 1.2 V and 27 C with each corner's process. The tank balance
+is the row of `signoff/hutloc_core.toml`, an AC run of the extracted core alone. The same run
+passed the kit's DRC decks and LVS, caught the planted layout fault in LVS, and extracted
+608 fF of wiring capacitance against the 650 fF goal.
 
-One nanosecond of whole-circuit transient takes about 0.49 s of CPU time on this schematic, 39
-RF fingers in all (the osc bench at typical outside CI, two runs of 150 ns, 148 s of user time).
-A whole `signoff run signoff/hutloc.toml` outside CI took 122 minutes of user CPU time.
-`.ci/run` on a clean clone with an empty HOME took 999 s of wall time on 8 cores.
+One nanosecond of whole-circuit transient takes about 0.51 s of CPU time with the extracted
+core (the osc deck of this CI run at typical, 150 ns, rerun outside CI on one thread: 76 s of
+user time). On the schematic it took 0.49 s. `.ci/run` on a clean clone with an empty HOME took
+1078 s of wall time on 8 cores.
 
 Two records are kept outside CI. `make crossings` runs the tuning, startup, buffer and headroom
 benches at the corner crossings, and the corner crossings page (doc/crossings.rst) holds its
@@ -80,7 +82,7 @@ the design got here, the varactor side comparison among them.
 
 The core (pair, tail, bank and varactors with their capacitors) is drawn by
 `layout/hutloc_core.py` with the kit's PCells, one device at a time, and `make layout` writes
-it to `build/gds/hutloc_core.gds`. It is 131.7 um wide and 166.4 um tall, mirror-symmetric about
+it to `build/gds/hutloc_core.gds`. It is 131.7 um wide and 166.7 um tall, mirror-symmetric about
 a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the
 axis, with the fixed capacitors beside them. The bank switches stand on the axis above them,
 with each bit's capacitors on both sides, and the varactors and their coupling capacitors
@@ -96,11 +98,17 @@ near the transistors' own.
 
 `signoff run signoff/hutloc_core.toml` runs the kit's DRC decks and LVS on the drawn core,
 extracts its capacitance and runs its one row, the balance of the two tank nodes. The script
-also prints two of the kit's rules as margins of the drawn core, which the DRC still judges:
-the farthest N+ area outside a well lies 9.00 um from a substrate tie (LU.b allows 20 um), and
-the smallest space beside a wide line is 0.35 um on Metal1 (0.22 um needed), 0.30 um on Metal2
-to Metal4 (0.24 um) and 0.60 um on Metal5 (0.24 um), with 0.97 um beside the Metal5 plates over
-10 um wide (0.6 um). No TopMetal2 is drawn.
+also prints two of the kit's rules as margins of the drawn core, which the DRC still judges.
+At commit 4bbc823 `make layout` printed these. The farthest N+ area outside a well lies
+9.00 um from a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is
+0.35 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal4 (0.24 um) and 0.60 um on
+Metal5 (0.24 um), with 0.97 um beside the Metal5 plates over 10 um wide (0.6 um). No TopMetal2
+is drawn.
+
+The current density of the drawn wiring was not checked, because the kit states its limits
+only in its process specification, a PDF that no tool on this machine reads. The largest DC
+current is the 2.7 mA tail, which reaches the core's ring through the pair's 0.8 um Metal1
+ring and two 1 um Metal1 straps.
 
 ## Ports
 
