@@ -838,11 +838,13 @@ def draw_core(drawing):
                     plate.bottom + 6.0)
         drawing.vias("Metal1", "Metal5", edge, plate.bottom, edge + RING, plate.bottom + 6.0)
 
-    # Tie the bank's substrate strips to the ring above the bank
+    # Tie the bank's substrate strips to the ring above the bank, through the joins at their tops
+    joins = sorted((box for _, box in bank_pins["vss"] if box.width() < 1.0 and box.height() < 2.0),
+                   key=lambda box: box.left)
     strip_top = bank_box.top - 3.9
     level = (bank_box.top + 0.6, bank_box.top + 2.0)
-    for left in (True, False):
-        x1, x2 = (-8.12, -7.28) if left else (7.28, 8.12)
+    for left, join in zip((True, False), joins):
+        x1, x2 = join.left, join.right
         drawing.vias("Metal1", "Metal4", x1, strip_top, x2, strip_top + 0.94)
         drawing.box("Metal4", x1, strip_top, x2, level[1])
         edge = outline.left if left else outline.right - RING
