@@ -333,7 +333,7 @@ def _pair_draw_tail(drawing, cell):
         _pair_boxes(drawing, cell, "Metal1", gate + 0.3, middle - 0.13, gate + 0.7, middle + 0.13)
         _pair_cut_column(drawing, cell, "Via1", gate + 0.5, middle - 0.095, middle + 0.095)
 
-    # Join the gates and lead tailg down across the ring
+    # Join the gates and take tailg down across the ring
     first_gate = origin + 0.34
     drawing.box("Metal2", first_gate, PAIR_TAIL_GATE_BUS[0], -first_gate, PAIR_TAIL_GATE_BUS[1], cell)
     bottom = snap(PAIR_RING_INNER[1] - PAIR_RING_WIDTH - 0.03)
