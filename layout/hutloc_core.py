@@ -35,6 +35,18 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
 
+def mirrored(box):
+    """A box's mirror image about the axis."""
+    return db.DBox(-box.right, box.bottom, -box.left, box.top)
+
+
+def mirrored_boxes(drawing, cell, layer, x1, y1, x2, y2):
+    """Draw a box and its mirror image about the axis."""
+    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    for shape in (box, mirrored(box)):
+        drawing.box(layer, shape.left, shape.bottom, shape.right, shape.top, cell)
+
+
 def load_kit():
     """Import the kit's PCell library outside the KLayout application."""
     sys.modules.setdefault("pya", db)
@@ -175,12 +187,6 @@ def _pair_mirror_box(x1, y1, x2, y2):
     return -x2, y1, -x1, y2
 
 
-def _pair_boxes(drawing, cell, layer, x1, y1, x2, y2):
-    """Draw a box and its mirror image across the axis."""
-    drawing.box(layer, snap(x1), snap(y1), snap(x2), snap(y2), cell)
-    drawing.box(layer, *[snap(value) for value in _pair_mirror_box(x1, y1, x2, y2)], cell)
-
-
 def _pair_cuts(drawing, cell, cut, x1, y1, x2, y2, mirrored=True):
     """Fill a box with cuts of one kind, and its mirror image too unless told otherwise."""
     if cut == "Cont":
@@ -203,20 +209,20 @@ def _pair_land_riser(drawing, cell, x1, x2, start, track):
     """Run a Metal2 riser up from start and end it on the low track (Metal3) or the high track (Metal4)."""
     center = (x1 + x2) / 2
     low, high = PAIR_TRACK_LOW if track == "low" else PAIR_TRACK_HIGH
-    _pair_boxes(drawing, cell, "Metal2", x1, start, x2, high - 0.1)
+    mirrored_boxes(drawing, cell, "Metal2", x1, start, x2, high - 0.1)
     _pair_cut_column(drawing, cell, "Via2", center, low + 0.15, high - 0.15)
     if track == "high":
-        _pair_boxes(drawing, cell, "Metal3", x1 - 0.05, low + 0.1, x2 + 0.05, high - 0.1)
+        mirrored_boxes(drawing, cell, "Metal3", x1 - 0.05, low + 0.1, x2 + 0.05, high - 0.1)
         _pair_cut_column(drawing, cell, "Via3", center, low + 0.15, high - 0.15)
 
 
 def _pair_contact_gate(drawing, cell, origin):
     """Contact a pair finger's gate above its source strip, and its mirror image."""
     edge = PAIR_FINGER_HEIGHT
-    _pair_boxes(drawing, cell, "GatPoly", origin + 0.34, edge, origin + 0.47, edge + 0.65)
-    _pair_boxes(drawing, cell, "GatPoly", origin - 0.1, edge + 0.35, origin + 0.47, edge + 0.65)
+    mirrored_boxes(drawing, cell, "GatPoly", origin + 0.34, edge, origin + 0.47, edge + 0.65)
+    mirrored_boxes(drawing, cell, "GatPoly", origin - 0.1, edge + 0.35, origin + 0.47, edge + 0.65)
     _pair_cuts(drawing, cell, "Cont", origin - 0.03, edge + 0.42, origin + 0.13, edge + 0.58)
-    _pair_boxes(drawing, cell, "Metal1", origin - 0.1, edge + 0.32, origin + 0.2, edge + 0.68)
+    mirrored_boxes(drawing, cell, "Metal1", origin - 0.1, edge + 0.32, origin + 0.2, edge + 0.68)
 
 
 def _pair_draw_finger(drawing, cell, origin, role):
@@ -229,14 +235,14 @@ def _pair_draw_finger(drawing, cell, origin, role):
 
     # Strap the source down into the source bus
     source = (origin + 0.045, origin + 0.255)
-    _pair_boxes(drawing, cell, "Metal1", source[0], PAIR_SOURCE_BUS[1] - 0.2, source[1], PAIR_FINGER_HEIGHT)
-    _pair_boxes(drawing, cell, "Metal2", source[0], PAIR_SOURCE_BUS[1] - 0.2, source[1], PAIR_FINGER_HEIGHT - 0.05)
+    mirrored_boxes(drawing, cell, "Metal1", source[0], PAIR_SOURCE_BUS[1] - 0.2, source[1], PAIR_FINGER_HEIGHT)
+    mirrored_boxes(drawing, cell, "Metal2", source[0], PAIR_SOURCE_BUS[1] - 0.2, source[1], PAIR_FINGER_HEIGHT - 0.05)
     _pair_cut_column(drawing, cell, "Via1", origin + 0.15, 0.1, PAIR_FINGER_HEIGHT - 0.1)
 
     # Strap the drain on Metal2
     drain = (origin + 0.555, origin + 0.765)
-    _pair_boxes(drawing, cell, "Metal1", drain[0], 0, drain[1], PAIR_FINGER_HEIGHT)
-    _pair_boxes(drawing, cell, "Metal2", drain[0], 0, drain[1], PAIR_FINGER_HEIGHT)
+    mirrored_boxes(drawing, cell, "Metal1", drain[0], 0, drain[1], PAIR_FINGER_HEIGHT)
+    mirrored_boxes(drawing, cell, "Metal2", drain[0], 0, drain[1], PAIR_FINGER_HEIGHT)
     _pair_cut_column(drawing, cell, "Via1", origin + 0.66, 0.1, PAIR_FINGER_HEIGHT - 0.1)
 
     # Contact the gate above the source, clear of the drain riser
@@ -256,9 +262,9 @@ def _pair_draw_dummy(drawing, cell, origin):
     drawing.device("nmos", PAIR_FINGER, -origin, 0, flip=True, cell=cell)
     _pair_contact_gate(drawing, cell, origin)
     top = (PAIR_FINGER_HEIGHT + 0.32, PAIR_FINGER_HEIGHT + 0.68)
-    _pair_boxes(drawing, cell, "Metal1", origin + 0.07, PAIR_FINGER_HEIGHT - 0.1, origin + 0.23, top[1])
-    _pair_boxes(drawing, cell, "Metal1", origin + 0.58, PAIR_FINGER_HEIGHT - 0.1, origin + 0.74, top[1])
-    _pair_boxes(drawing, cell, "Metal1", PAIR_RING_INNER[0] - 0.1, top[0], origin + 0.74, top[1])
+    mirrored_boxes(drawing, cell, "Metal1", origin + 0.07, PAIR_FINGER_HEIGHT - 0.1, origin + 0.23, top[1])
+    mirrored_boxes(drawing, cell, "Metal1", origin + 0.58, PAIR_FINGER_HEIGHT - 0.1, origin + 0.74, top[1])
+    mirrored_boxes(drawing, cell, "Metal1", PAIR_RING_INNER[0] - 0.1, top[0], origin + 0.74, top[1])
 
 
 def _pair_draw_crossing(drawing, cell):
@@ -318,19 +324,19 @@ def _pair_draw_tail(drawing, cell):
     for strip in range(7):
         center = origin + 0.15 + PAIR_TAIL_FINGER_PITCH * strip
         if strip % 2:
-            _pair_boxes(drawing, cell, "Metal1", center - 0.18, PAIR_TAIL_BOTTOM, center + 0.18, PAIR_SOURCE_BUS[0] + 0.1)
-            _pair_boxes(drawing, cell, "Metal2", center - 0.18, PAIR_TAIL_BOTTOM + 0.05, center + 0.18, PAIR_SOURCE_BUS[0] + 0.1)
+            mirrored_boxes(drawing, cell, "Metal1", center - 0.18, PAIR_TAIL_BOTTOM, center + 0.18, PAIR_SOURCE_BUS[0] + 0.1)
+            mirrored_boxes(drawing, cell, "Metal2", center - 0.18, PAIR_TAIL_BOTTOM + 0.05, center + 0.18, PAIR_SOURCE_BUS[0] + 0.1)
             _pair_cut_column(drawing, cell, "Via1", center, PAIR_TAIL_BOTTOM + 0.1, tail_top - 0.05)
         else:
-            _pair_boxes(drawing, cell, "Metal1", center - 0.18, PAIR_RING_INNER[1] - 0.1, center + 0.18, tail_top)
+            mirrored_boxes(drawing, cell, "Metal1", center - 0.18, PAIR_RING_INNER[1] - 0.1, center + 0.18, tail_top)
 
     # Contact every gate below the active area
     for finger in range(6):
         gate = origin + 0.34 + PAIR_TAIL_FINGER_PITCH * finger
-        _pair_boxes(drawing, cell, "GatPoly", gate, PAIR_TAIL_GATE_BUS[0], gate + 1.0, PAIR_TAIL_BOTTOM)
+        mirrored_boxes(drawing, cell, "GatPoly", gate, PAIR_TAIL_GATE_BUS[0], gate + 1.0, PAIR_TAIL_BOTTOM)
         middle = PAIR_TAIL_GATE_CONTACT
         _pair_cuts(drawing, cell, "Cont", gate + 0.42, middle - 0.08, gate + 0.58, middle + 0.08)
-        _pair_boxes(drawing, cell, "Metal1", gate + 0.3, middle - 0.13, gate + 0.7, middle + 0.13)
+        mirrored_boxes(drawing, cell, "Metal1", gate + 0.3, middle - 0.13, gate + 0.7, middle + 0.13)
         _pair_cut_column(drawing, cell, "Via1", gate + 0.5, middle - 0.095, middle + 0.095)
 
     # Join the gates and take tailg down across the ring
@@ -358,8 +364,8 @@ def draw_pair_and_tail(drawing, cell):
     _pair_draw_dummy(drawing, cell, snap(dummy_center - 0.405))
 
     # Lay the tank tracks and cross them at the axis
-    _pair_boxes(drawing, cell, "Metal3", PAIR_TRACK_LOW_START, PAIR_TRACK_LOW[0], PAIR_TRACK_END, PAIR_TRACK_LOW[1])
-    _pair_boxes(drawing, cell, "Metal4", PAIR_TRACK_HIGH_START, PAIR_TRACK_HIGH[0], PAIR_TRACK_END, PAIR_TRACK_HIGH[1])
+    mirrored_boxes(drawing, cell, "Metal3", PAIR_TRACK_LOW_START, PAIR_TRACK_LOW[0], PAIR_TRACK_END, PAIR_TRACK_LOW[1])
+    mirrored_boxes(drawing, cell, "Metal4", PAIR_TRACK_HIGH_START, PAIR_TRACK_HIGH[0], PAIR_TRACK_END, PAIR_TRACK_HIGH[1])
     _pair_draw_crossing(drawing, cell)
 
     # Raise each tank node to its TopMetal1 pad
@@ -414,11 +420,6 @@ BANK_TOP_LINES = {"vdd": 57.0, "b2": 57.7, "b1": 58.4, "b0": 59.1}
 BANK_ROWS = {0: 0.2, 1: 1.8, 2: 3.4}
 BANK_GATE_LEVELS = {0: 4.6, 1: 5.35, 2: 6.1}
 BANK_GATE_DROPS = {2: 7.1, 1: 7.7, 0: 8.3}
-
-
-def _bank_pair(drawing, cell, layer, x1, y1, x2, y2):
-    drawing.box(layer, x1, y1, x2, y2, cell)
-    drawing.box(layer, -x2, y1, -x1, y2, cell)
 
 
 def _bank_cuts(drawing, cell, metal, x1, y1, x2, y2):
@@ -491,7 +492,7 @@ def draw_bank_switches(drawing, cell):
         ties += drawing.shapes_of(tie, "Metal1")
     tie = drawing.device("ptap1", {"w": "16.4u", "l": "1u"}, -8.2, top + 0.6, cell=cell)
     ties += drawing.shapes_of(tie, "Metal1")
-    _bank_pair(drawing, cell, "Metal1", -8.12, top - 0.2, -7.28, top + 0.9)
+    mirrored_boxes(drawing, cell, "Metal1", -8.12, top - 0.2, -7.28, top + 0.9)
     ties.append(db.DBox(-8.12, top - 0.2, -7.28, top + 0.9))
     ties.append(db.DBox(7.28, top - 0.2, 8.12, top + 0.9))
     pins["vss"] = [("Metal1", box) for box in ties]
@@ -506,7 +507,7 @@ def draw_bank_switches(drawing, cell):
         drawing.device("pmos", pull, -left, up_y, flip=True, cell=cell)
         drawing.device("ntap1", {"w": "1u", "l": "1u"}, -10.25, tap_y, cell=cell)
         drawing.device("ntap1", {"w": "1u", "l": "1u"}, 10.25, tap_y, flip=True, cell=cell)
-        _bank_pair(drawing, cell, "NWell", left - 0.31, up_y - 0.31, left + 2.99, tap_y + 1.24)
+        mirrored_boxes(drawing, cell, "NWell", left - 0.31, up_y - 0.31, left + 2.99, tap_y + 1.24)
 
         # Tie gates to the bit's column
         column = BANK_COLUMNS[f"b{bit}"]
@@ -521,13 +522,13 @@ def draw_bank_switches(drawing, cell):
         # Join drains on a Metal2 spine
         for y in (down_y, up_y):
             _bank_stack_pair(drawing, cell, "Metal1", "Metal2", left - 0.15, y, left + 0.25, y + 0.5)
-        _bank_pair(drawing, cell, "Metal2", left - 0.15, down_y, left + 0.25, base + 5.4)
+        mirrored_boxes(drawing, cell, "Metal2", left - 0.15, down_y, left + 0.25, base + 5.4)
 
         # Sources to the ties and to vdd
-        _bank_pair(drawing, cell, "Metal1", left + 2.45, down_y, -7.8, down_y + 0.5)
-        _bank_pair(drawing, cell, "Metal1", left + 2.45, up_y, -8.85, up_y + 0.5)
+        mirrored_boxes(drawing, cell, "Metal1", left + 2.45, down_y, -7.8, down_y + 0.5)
+        mirrored_boxes(drawing, cell, "Metal1", left + 2.45, up_y, -8.85, up_y + 0.5)
         _bank_stack_pair(drawing, cell, "Metal1", "Metal3", -9.2, up_y, -8.85, up_y + 0.5)
-        _bank_pair(drawing, cell, "Metal1", -9.4, tap_y + 0.2, -8.85, tap_y + 0.8)
+        mirrored_boxes(drawing, cell, "Metal1", -9.4, tap_y + 0.2, -8.85, tap_y + 0.8)
         _bank_stack_pair(drawing, cell, "Metal1", "Metal3", -9.2, tap_y + 0.2, -8.85, tap_y + 0.8)
 
     # Switch-node buses
@@ -555,9 +556,9 @@ def draw_bank_switches(drawing, cell):
     for net, (x1, x2) in BANK_COLUMNS.items():
         line = BANK_TOP_LINES[net]
         start = BANK_ROWS[int(net[1])] + 0.05 if net != "vdd" else BANK_PIN_BOTTOM[2] + 2.3
-        _bank_pair(drawing, cell, "Metal3", x1, start, x2, line + 0.4)
+        mirrored_boxes(drawing, cell, "Metal3", x1, start, x2, line + 0.4)
         drawing.box("Metal3", x1, line, -x1, line + 0.4, cell)
-        _bank_pair(drawing, cell, "Metal2", -BANK_EDGE, line, x2, line + 0.4)
+        mirrored_boxes(drawing, cell, "Metal2", -BANK_EDGE, line, x2, line + 0.4)
         _bank_stack_pair(drawing, cell, "Metal2", "Metal3", x1, line, x2, line + 0.4)
         _bank_stack_pair(drawing, cell, "Metal2", "Metal3", -BANK_EDGE, line, -11.4, line + 0.4)
         pins[net] = [("Metal3", db.DBox(-BANK_EDGE, line, -11.4, line + 0.4)),
@@ -674,9 +675,6 @@ def draw_varactors(drawing, cell):
     drawing.box("Metal2", contact_high[0], contact_high[1] - 0.1, -contact_high[0], contact_high[3] + 0.1, cell)
 
     # Collect pins
-    def mirrored(box):
-        return db.DBox(-box.right, box.bottom, -box.left, box.top)
-
     gvp_pin = db.DBox(plate[0], plate[1], plate[0] + 3.0, plate[3])
     vref_pin = db.DBox(*vref_pin)
     return {
@@ -701,10 +699,6 @@ GAP = 3.0
 SPINE = (-26.0, -20.0)
 RING = 1.0
 RING_GAP = 2.0
-
-
-def mirrored(box):
-    return db.DBox(-box.right, box.bottom, -box.left, box.top)
 
 
 def place(drawing, cell, dy):
