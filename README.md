@@ -30,9 +30,9 @@ CMOS Processes* (Christensen and Jørgensen, Sections 3 to 5).
 
 ## Results
 
-All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit 744e28f
+All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit d8351cb
 (`signoff run signoff/hutloc.toml` and `signoff run signoff/hutloc_core.toml`, 2026-12-25). The
-run of commit 4bbc823, whose drawn core is the same, gave the same figures.
+runs of commits 4bbc823 and 744e28f, whose drawn core is the same, gave the same figures.
 Every bench simulates the whole circuit with the drawn core extracted (capacitance only) and
 the tank halves, the bias block and the buffer as schematic. Every device that carries tank
 current (pair, bank switches, varactors) is in the kit's RF mode, one instance a drawn finger.
@@ -69,7 +69,7 @@ passed the kit's DRC decks and LVS, caught the planted layout fault in LVS, and 
 One nanosecond of whole-circuit transient takes about 0.51 s of CPU time with the extracted
 core (the osc deck of this CI run at typical, 150 ns, rerun outside CI on one thread: 76 s of
 user time). On the schematic it took 0.49 s. `.ci/run` on a clean clone with an empty HOME took
-1047 s of wall time on 8 cores (1078 s for 4bbc823).
+956 s of wall time on 8 cores (1047 s and 1078 s for the two earlier runs).
 
 Two records are kept outside CI. `make crossings` runs the tuning, startup, buffer and headroom
 benches at the corner crossings, and the corner crossings page (doc/crossings.rst) holds its
