@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10
+.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10 curves model-records waveforms datasheet-plots
 
 all: tank layout
 
@@ -73,6 +73,31 @@ crossings: tank layout
 seed10: tank layout
 	signoff sim records/seed10.toml startup10 --corner typical --samples 0
 	signoff sim signoff/hutloc.toml startup --corner typical --samples 0
+
+# Record every code's tuning curve at the three sign-off corners
+curves: tank layout
+	@mkdir -p build
+	@signoff sim records/curves.toml curve0 curve1 curve2 curve3 curve4 curve5 curve6 curve7 \
+	  --corner typical,slow_cold,fast_hot --samples 0 -j 4 --out build/curves 2>&1 \
+	  | tee build/curves.log; \
+	status=$${PIPESTATUS[0]}; \
+	$(PYTHON) records/curves.py collect build/curves doc/records/tuning_curves.csv || status=1; \
+	exit $$status
+
+# Solve the model over every tune voltage at each corner, with its phase noise from 10 kHz to 10 MHz
+model-records: tank layout
+	signoff sim records/model.toml model_full --samples 0
+	$(PYTHON) records/model_records.py
+
+# Record start-up and buffer waveforms at typical
+waveforms: tank layout
+	signoff sim signoff/hutloc.toml osc --corner typical
+	signoff sim signoff/hutloc.toml buffer --corner typical
+	$(PYTHON) records/waveforms.py
+
+# Plot the datasheet's curves from their records
+datasheet-plots:
+	$(PYTHON) records/plots.py $(if $(PLOTS),--only $(PLOTS))
 
 test: pytest signoff
 

@@ -202,3 +202,100 @@ Metal1's 0.11 ohm a square, a 0.6 um strip of 48 um fed at one end adds about 3 
 side of a finger, against about 20 ohm for the finger's channel (taking 1 kohm um), which
 lowers the estimated Q of bit 2's branch from about 28 to 25 while the coil holds the tank's Q
 near 8. No simulation covers this estimate.
+
+Model drive files not found
+---------------------------
+
+The first run of the model bench stopped at code 0, because it looked for
+``model_drive_tune0.6_amp0.1000.txt`` while ngspice had written ``..._amp0.1.txt``. ngspice
+turns each word of a ``foreach`` list into a number and prints it back in its own format. The
+bench now reads the tune voltage and amplitude from the names of the files that the run wrote
+and refuses a run that lacks any point of its grid.
+
+Mirror-diode slip searched for the phase-noise fault
+----------------------------------------------------
+
+The planted circuit fault that must move a figure of the model is a mirror-ratio slip in
+hutloc_bias: the diode drawn wider than its 4 um, so the tail runs below its 1:27. A slip too
+small leaves the phase noise inside its limit, and one too large stops the weakest code, which
+leaves the model bench with an error that sign-off would not count as a catch. The diode's
+width was therefore stepped from 1:20 toward 1:15 and never past it. Each step is one model run
+(``signoff sim signoff/hutloc.toml model`` on a copy with the faulted diode, all three corners,
+extracted core), and a step counts only if every code oscillates at every corner and the worst
+corner reads above -108 dBc/Hz. Every step below solved an amplitude for every code at every
+corner, and every whole-circuit transient of the bench (8 codes at 0.6 V) passed its alive
+check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - Ratio
+     - Worst corner, worst code
+     - Phase noise at 1 MHz (dBc/Hz, model estimate)
+     - Smallest amplitude at fast_hot (V peak)
+     - Caught
+   * - 4 um (design)
+     - 1:27
+     - fast_hot, code 0
+     - -114.82
+     - 0.425
+     - 
+   * - 5.4 um
+     - 1:20
+     - fast_hot, code 0
+     - -112.50
+     - 0.284
+     - no
+   * - 6.0 um
+     - 1:18
+     - fast_hot, code 7
+     - -111.27
+     - 0.233
+     - no
+   * - 6.75 um
+     - 1:16
+     - fast_hot, code 7
+     - -108.17
+     - 0.169
+     - no
+   * - 7.2 um
+     - 1:15
+     - fast_hot, code 7
+     - -105.07
+     - 0.125
+     - yes
+
+Near 1:20 the phase noise rises by about 20 log of the current ratio, as the amplitude follows
+the tail current. Past 1:18 it rises faster, because code 7 at fast_hot nears the point where its
+loss exceeds the pair's conductance and its amplitude falls faster than the current. Only 1:15, the last step allowed, is caught, by 2.9 dB at fast_hot, so the planted fault
+(``tests/faults/mirror_diode.patch``) draws the diode 7.2 um wide. The design was not changed.
+
+Tuning reverses in the last 50 mV at fast_hot
+---------------------------------------------
+
+The tuning-curve record (``make curves``, 0.05 V steps) found that at fast_hot codes 0 to 3
+reach their highest frequency at 1.15 V and fall by 0.24, 0.16, 0.08 and 0.04 MHz from there to
+1.2 V. A rerun of code 0 with 40 ns points gave the same 0.25 MHz fall. The one-way rows step
+0.1 V, and from 1.1 to 1.2 V code 0 still rises by 0.33 MHz, so they do not see it. The likely
+cause is the varactor's capacitance minimum, which lies near 0 V gate-to-well at fast_hot (see
+the varactor notes above), reached when vtune meets vref at 1.2 V. No run has tested that cause.
+The design was not changed for it. It is listed in ``signoff/pending``, and the datasheet
+tells you to keep vtune at or below 1.15 V at fast_hot.
+
+Phase-noise stretch missed at fast_hot
+--------------------------------------
+
+The model puts the worst phase noise at 1 MHz at -114.82 dBc/Hz (fast_hot, code 0, extracted
+core), 0.18 dB short of the -115 dBc/Hz stretch, while the limit of -108 dBc/Hz is met by 6.8 dB.
+At that point the noise factor is 5.99, of which the tank gives 2.00, the pair 2.79 and the tail
+1.20, and Leeson's term alone is -116.5 dBc/Hz. The varactor gate-bias resistors add -121.0
+dBc/Hz through the 120 MHz/V slope of code 0 at fast_hot, and the tail's low-frequency noise
+-125.7 dBc/Hz.
+
+One change was studied and not landed. With both gate-bias rppd halved to 25 um (about 6.5
+kohm), a model run of the schematic at fast_hot moved from -114.26 to -114.69 dBc/Hz: the gate
+term fell by 2.8 dB, but the extra load on the tank cost Leeson's term 0.2 dB. The gain is too
+small to carry the stretch once the core is drawn, and the change would move the drawn core, so
+the design keeps 13 kohm. A larger step needs a tank of higher Q or a tail whose noise near
+twice the oscillation frequency is filtered, and neither was attempted.

@@ -46,7 +46,8 @@ project.
        was 5 to 6 dB optimistic.
      - medium
      - Budgets use (2/pi) I R_diff, about 0.42 V differential peak.
-     - vdiff_pp_v printed by osc, and the phase_noise row once the model exists.
+     - vdiff_pp_v printed by osc, and the amplitude of each code that the model bench solves and
+       prints beside the phase_noise row.
    * - R6
      - A 1.2 V differential peak puts the drains at 1.92 V at fast_hot, past the 1.6 V device
        limit, and ngspice does not warn.
@@ -65,8 +66,9 @@ project.
      - The model-moving fault is a mirror diode with twice its fingers. The layout fault belongs
        to a configuration of kind analog.
      - The layout fault (one tankn-side bank capacitor drawn 10% narrow), a [[fault]] of
-       signoff/hutloc_core.toml that LVS catches. The model-moving fault is not built yet and
-       is listed as pending.
+       signoff/hutloc_core.toml that LVS catches. The model-moving fault is the mirror diode
+       drawn 7.2 um wide (1:15), a [[fault]] of signoff/hutloc.toml that phase_noise catches
+       (see W3).
    * - R9
      - The planned tank half cannot come out of the reference paper's formulas.
      - high
@@ -87,7 +89,8 @@ project.
      - The varactor bias resistors' noise was left out of the model.
      - medium
      - The gate-bias rppd stays at or below 20 kohm, and the model adds it as a stated term.
-     - The core netlist (20 kohm limit). The model term is not built yet.
+     - The core netlist (20 kohm limit), and the gate-bias term that the model bench prints for
+       each code.
    * - R13
      - The osc row said it started from 1 mV while its bench used a 50 mV kick.
      - low
@@ -204,17 +207,18 @@ Runs named here are listed with their figures in the README and in the design fa
      - The planned model-moving fault may not move the phase noise past its limit.
      - high
      - Replaced by W3.
-     - Not built yet (the model and its fault).
+     - The [[fault]] mirror_diode on phase_noise.
    * - V8
      - vref sits above vdd at 1.08 V, and the varactors run on their accumulation side.
      - medium
      - The datasheet states the operating region, the vref range and its noise requirement.
-     - Not built yet (the datasheet and the model's vref sensitivity).
+     - The vref sensitivity and the vref noise for 1 dB that the model bench prints, and the
+       datasheet's application notes and tuning-slope curve.
    * - V9
      - The coil's inductance formula is used outside its width range.
      - medium
      - The datasheet states that a drawn coil must be sized to the electrical model.
-     - Not built yet (the datasheet).
+     - The datasheet's application notes.
    * - V10
      - The specification's own rule measurements (LU.b and wide-line spacing) were dropped.
      - low
@@ -253,7 +257,9 @@ Runs named here are listed with their figures in the README and in the design fa
      - Neither planned mirror slip can be caught.
      - high
      - The slip is searched by the diode's width from 1:20 toward 1:15 by faulted model runs.
-     - Not built yet (the model and its fault).
+       Only 1:15 was caught (-105.07 dBc/Hz at fast_hot), with every code oscillating at every
+       corner.
+     - The sweep in the design failure notes and the [[fault]] mirror_diode on phase_noise.
    * - W4
      - The band-edge margin is smaller than the spread of the crossings.
      - medium

@@ -1,0 +1,6 @@
+* Hutloc tuning curve, code 3
+
+.param code=3
+.include benches/curve.inc
+
+.end

@@ -1,0 +1,6 @@
+* Hutloc tuning curve, code 7
+
+.param code=7
+.include benches/curve.inc
+
+.end
