@@ -146,19 +146,13 @@ def test_loaded_q_of_a_known_tank():
     assert q == pytest.approx(2 * math.pi * frequency * resistance * capacitance, rel=1e-4)
 
 
-def test_solve_refuses_a_core_that_does_not_start():
+@pytest.mark.parametrize("conductance, message", [(-4e-3, "no oscillation"), (-20e-3, "above the grid")])
+def test_solve_refuses_an_amplitude_off_the_grid(conductance, message):
+    # -4 mS never beats the 8 mS loss, and -20 mS beats it at every amplitude of the grid
     amplitudes = np.linspace(0.0, 0.8, 9)
-    oscillator = model.Oscillator(rlc_network(125.0, 1e-9, 0.5e-12), amplitudes, np.full(9, -4e-3),
+    oscillator = model.Oscillator(rlc_network(125.0, 1e-9, 0.5e-12), amplitudes, np.full(9, conductance),
                                   np.full(9, 3.8e-12), np.linspace(2e9, 3e9, 2001))
-    with pytest.raises(model.ModelError, match="no oscillation"):
-        oscillator.solve()
-
-
-def test_solve_refuses_an_amplitude_beyond_the_grid():
-    amplitudes = np.linspace(0.0, 0.8, 9)
-    oscillator = model.Oscillator(rlc_network(125.0, 1e-9, 0.5e-12), amplitudes, np.full(9, -20e-3),
-                                  np.full(9, 3.8e-12), np.linspace(2e9, 3e9, 2001))
-    with pytest.raises(model.ModelError, match="above the grid"):
+    with pytest.raises(model.ModelError, match=message):
         oscillator.solve()
 
 
