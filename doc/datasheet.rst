@@ -1,0 +1,335 @@
+Hutloc datasheet
+================
+
+Hutloc is a 2.4 GHz LC VCO hard block on IHP SG13G2 for a low-power radio transceiver. An
+NMOS cross-coupled pair with an NMOS tail drives a centre-tapped tank, fed at its tap from vdd.
+A three-bit cap_cmim bank selects one of eight sub-bands, and an AC-coupled PMOS varactor pair
+tunes within each. A bias mirror with enable and an RC noise filter sets the 2.7 mA tail from a
+100 uA reference, and a CML buffer, AC-coupled from the tank, drives a divider input of 25 fF
+per side. The core (pair, tail, bank and varactors) is drawn. The spiral is not drawn: each
+tank half is a lumped model generated from the reference paper's formulas.
+
+.. code-block:: text
+
+                 vdd (centre tap)
+                       |
+          +--[tank half]--+--[tank half]--+
+          |                               |
+        tankp                           tankn ----> AC coupling ---> buffer ---> outp, outn
+          |                               |                                     (25 fF each)
+          +------------- core ------------+
+          |  cross-coupled pair, tail     |
+          |  bank b2..b0, varactors       |<--- vtune, vref
+          +---------------+---------------+
+                          | tail gate
+                  bias: mirror, enable, RC filter <--- iref, en
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Function
+   * - vdd, vss
+     - supply
+     - Tank centre tap, bias and buffer
+   * - en
+     - CMOS input
+     - High starts the oscillator. Low turns off the tail and the buffer, while the reference
+       keeps the bias filter charged
+   * - iref
+     - current input
+     - Reference current into the mirror diode
+   * - vref
+     - voltage input
+     - Varactor gate bias through 13 kohm of rppd a gate
+   * - vtune
+     - voltage input
+     - Source, drain and n-well of both varactors
+   * - b2, b1, b0
+     - CMOS inputs, static
+     - Sub-band code, b2 the MSB. Code 0 is the highest band
+   * - outp, outn
+     - CML outputs
+     - To the divider, 25 fF per side
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - iref
+     - 100 uA from vdd
+   * - vref
+     - 1.2 V, the only value simulated, fed through 1 kohm
+   * - vtune
+     - 0 to 1.2 V (0 to 1.15 V at fast_hot for a tuning slope that never reverses)
+   * - b2 to b0, en
+     - 0 or vdd, static while the oscillator runs
+   * - Load
+     - 25 fF per side on outp and outn
+
+Characteristics
+---------------
+
+Every figure comes from the sign-off runs of ``.ci/run`` on commit 91a9f21
+(``signoff run signoff/hutloc.toml`` and ``signoff run signoff/hutloc_core.toml``). Transistor
+figures simulate the whole circuit with the drawn core extracted (capacitance only) and the
+tank halves, the bias block and the buffer as schematic. Model figures come from the behavioural
+model, whose inputs are block simulations of the same netlists at the same corner. The corners
+are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff,
+1.32 V, 85 C, res and cap bcs). Mismatch figures are the range over 8 fixed-seed samples at
+typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Frequency at code 3, 0.6 V (GHz)
+     - 2.36 to 2.52 typical, 2.2 to 2.7
+     - 2.46155
+     - 2.3712
+     - 2.56245
+     - transistors, extracted core
+   * - Differential swing at code 3, 0.6 V (Vpp)
+     -
+     - 0.920
+     - 0.929
+     - 0.914
+     - transistors, extracted core
+   * - Supply current, en high (mA)
+     - at most 9 at 1.2 V, 27 C
+     - 4.85
+     - 4.81
+     - 4.89
+     - transistors, extracted core, each corner's process at 1.2 V and 27 C
+   * - Supply current, en low, reference included (uA)
+     -
+     - 100.7
+     - 100.4
+     - 103.6
+     - transistors, extracted core, ``signoff sim signoff/hutloc.toml disabled`` on the same
+       commit (no row)
+   * - Lowest frequency, code 7 at 0 V (GHz)
+     - at most 2.36
+     - 2.2268
+     - 2.1402
+     - 2.3244
+     - transistors, extracted core
+   * - Highest frequency, code 0 at 1.2 V (GHz)
+     - at least 2.52
+     - 2.6497
+     - 2.5535
+     - 2.7549
+     - transistors, extracted core
+   * - Smallest overlap of adjacent codes (%)
+     - at least 20
+     - 43.4
+     - 38.3
+     - 47.8
+     - transistors, extracted core
+   * - Tuning under mismatch
+     - as above
+     - low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62%
+     -
+     -
+     - transistors, extracted core
+   * - One-way tune span in 0.1 V steps, every code (V)
+     - at least 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - transistors, extracted core
+   * - Start-up, 90% of final amplitude from the enable edge (ns)
+     - at most 200
+     - 43.7
+     - 44.1
+     - 45.9
+     - transistors, extracted core, 1 mV seed
+   * - Start-up under mismatch (ns)
+     - at most 200
+     - 43.5 to 44.0
+     -
+     -
+     - transistors, extracted core
+   * - Tail headroom (mV)
+     - at least 0
+     - 206.3
+     - 79.3
+     - 337.1
+     - transistors, extracted core
+   * - Largest voltage across two nets (V)
+     - at most 1.6
+     - 1.457
+     - 1.435
+     - 1.576
+     - transistors, extracted core
+   * - Buffer swing into 25 fF, worst band end (mVpp)
+     - at least 400
+     - 699
+     - 652
+     - 669
+     - transistors, extracted core
+   * - Pushing at code 3, 0.6 V (MHz/V)
+     - at most 30, typical
+     - 5.1
+     -
+     -
+     - transistors, extracted core
+   * - Tank balance, codes 0 and 7 (%)
+     - at most 1
+     - 0.012
+     - 0.011
+     - 0.013
+     - AC run of the extracted core alone
+   * - Phase noise at 1 MHz, worst code at 0.6 V (dBc/Hz)
+     - at most -108 (stretch -115)
+     - -115.94 (code 1)
+     - -117.20 (code 1)
+     - -114.82 (code 0)
+     - model, an estimate
+   * - Model frequency error, worst code at 0.6 V (%)
+     - at most 1
+     - 0.086
+     - 0.089
+     - 0.095
+     - model against transistors
+   * - Largest tuning slope at 0.6 V, code 0 (MHz/V)
+     -
+     - 95.5
+     - 70.6
+     - 119.6
+     - model
+   * - vref noise that costs 1 dB at 1 MHz, worst code (nV/rtHz)
+     -
+     - 12.2
+     - 13.4
+     - 11.2
+     - model
+
+Curves
+------
+
+Tuning
+~~~~~~
+
+.. image:: plot_tuning.png
+
+Frequency rises with vtune in every code, because the varactors run on their accumulation side.
+The curves come from the tuning-curve record (``make curves``, 0.05 V steps, see the tuning
+curves page). The slope peaks near 0.35 V, at up to 175 MHz/V (code 0, typical), and falls
+about sixfold from 0.3 to 0.9 V, so a PLL that uses the whole range sees its loop gain change by
+that much.
+
+.. image:: plot_slope.png
+
+Phase noise
+~~~~~~~~~~~
+
+.. image:: plot_phase_noise.png
+
+The curve is the model's estimate at the worst corner, from the model record (``make
+model-records``). It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
+Processes of Phase Noise in Differential LC Oscillators*), whose device noise densities come
+from ngspice .noise on the biased core with its tank nodes held at their bias, plus two
+frequency-modulation terms stated apart: the thermal noise of the varactor gate-bias resistors
+through the tuning slope, and the tail's low-frequency noise, which moves the amplitude and,
+through the amplitude's pull on the tank capacitance, the frequency. The pair's own flicker
+noise is left out, because in a symmetric pair it shifts no zero crossing to first order. ngspice
+has no periodic noise analysis, so no figure here is a simulated phase noise.
+
+Start-up
+~~~~~~~~
+
+.. image:: plot_startup.png
+
+The envelope of the differential tank voltage after the enable edge, from a 1 mV seed at
+typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so most of the tail
+current is present within a few nanoseconds and the amplitude reaches 80% of its final value
+about 19 ns after the edge. The rest follows the filter as it recovers from the charge shared
+with the tail gate at the edge, which sets the t90 of 44 ns.
+
+Buffer output
+~~~~~~~~~~~~~
+
+.. image:: plot_buffer.png
+
+Tank and buffer output differential voltages at both band ends at typical.
+
+Layout
+~~~~~~
+
+.. image:: layout.png
+
+The drawn core is 131.7 um by 166.7 um, mirror-symmetric about a vertical axis with tankp on
+the left. The coil is not drawn.
+
+Application notes
+-----------------
+
+Varactor side and vref
+~~~~~~~~~~~~~~~~~~~~~~
+
+The varactors run on their accumulation side, with vref at 1.2 V on their gates and vtune on
+source, drain and well. On the inversion side, with vref near 0 V, the tuning reverses near
+both ends of the tune range, and keeping it one-way would need vref below vss. The price is a
+slope that falls about sixfold from 0.3 to 0.9 V and flattens near 1.2 V, and a vref that lies
+above vdd at 1.08 V. At fast_hot, codes 0 to 3 peak at 1.15 V and fall by up to 0.24 MHz from
+there to 1.2 V, so keep vtune at or below 1.15 V where the loop must never see a reversed slope.
+
+vref reaches both gates in common mode, so it moves the frequency exactly as vtune does with
+the opposite sign, up to 120 MHz/V at 0.6 V (code 0, fast_hot). Its noise adds to the phase noise
+one to one with that of vtune. The model states the vref noise density that would raise the
+phase noise at 1 MHz by 1 dB, at least 11 nV/rtHz over every code and corner. Keep vref's noise
+below about 10 nV/rtHz at 1 MHz, and filter it as you would the tune line.
+
+The coil
+~~~~~~~~
+
+Each tank half is the electrical model of a 1.5-turn TopMetal2 spiral: L 0.99 nH, R(f) = R0 +
+k1 f^k2, the port capacitances C1 and C2 to a substrate resistance and C12 across the coil, with
+a Q of 8.0 at 2.44 GHz. The spiral's turn width, 36 um, lies outside the 7 to 20 um of the
+design guide of *Easy Simulation and Design of On-Chip Inductors in Standard CMOS Processes*,
+so its inductance formula is extrapolated, and the current-sheet expressions of *Simple Accurate
+Expressions for Planar Spiral Inductances* give only 0.43 to 0.61 nH for the outline in the
+netlist's header. Size a drawn coil to the electrical target (L, R(f), C1, C2 and C12) by field
+simulation, never to the header's outline.
+
+Enable
+~~~~~~
+
+With en low the tail and the buffer are off, and vdd draws 100.7 uA at typical, of which 100 uA
+is the reference current, which keeps flowing to hold the bias filter charged. Stop iref too if
+you need the block to draw nothing.
+
+Open items
+----------
+
+These are not met, and each is listed in ``signoff/pending`` or printed by sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+   * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
+     - -114.82 dBc/Hz at fast_hot, code 0 (model)
+   * - Tuning that never reverses in 0.05 V steps at fast_hot
+     - codes 0 to 3 fall by up to 0.24 MHz from 1.15 to 1.2 V
+   * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
+     - 7.95% drift against a 1% aim, 0.8% over 2.2 to 2.7 GHz

@@ -6,8 +6,8 @@ A three-bit cap_cmim bank selects one of eight sub-bands and an AC-coupled PMOS 
 tunes within it. The varactors run on their accumulation side, so frequency rises with vtune.
 A CML buffer, AC-coupled from the tank, drives a divider input of 25 fF per side. The bias
 block mirrors a 100 uA reference into the 2.7 mA tail through an RC noise filter that stays
-charged while the block is disabled, so the oscillator starts within a few nanoseconds of the
-enable edge.
+charged while the block is disabled, so most of the tail current returns within a few
+nanoseconds of the enable edge.
 
 ```
                  vdd (centre tap)
@@ -28,54 +28,79 @@ The spiral inductor is not drawn. Each tank half is a lumped, frequency-dependen
 `hutloc/tank.py` generates from *Easy Simulation and Design of On-Chip Inductors in Standard
 CMOS Processes* (Christensen and Jørgensen, Sections 3 to 5).
 
+The [datasheet](doc/datasheet.rst) gives the pins, the operating conditions, every figure at
+each corner with its source, the main curves and the application notes.
+
 ## Results
 
-All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit d8351cb
-(`signoff run signoff/hutloc.toml` and `signoff run signoff/hutloc_core.toml`, 2026-12-25). The
-runs of commits 4bbc823 and 744e28f, whose drawn core is the same, gave the same figures.
-Every bench simulates the whole circuit with the drawn core extracted (capacitance only) and
-the tank halves, the bias block and the buffer as schematic. Every device that carries tank
-current (pair, bank switches, varactors) is in the kit's RF mode, one instance a drawn finger.
-The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
-1.32 V, 85 C). Mismatch figures are the range of 8 fixed-seed samples at typical. The phase
-noise and the model agreement need the behavioural model, which is not built yet.
+All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit 91a9f21
+(`signoff run signoff/hutloc.toml` and `signoff run signoff/hutloc_core.toml`, 2026-12-25).
+Every transistor bench simulates the whole circuit with the drawn core extracted (capacitance
+only) and the tank halves, the bias block and the buffer as schematic. Every device that
+carries tank current (pair, bank switches, varactors) is in the kit's RF mode, one instance a
+drawn finger. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 85 C). Mismatch figures are the range of 8 fixed-seed samples at typical.
+The phase noise is the model's estimate: Leeson's expression with the noise factor of Rael and
+Abidi, fed by ngspice .noise of the biased core at the same corner.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.4616 | 2.3712 | 2.5625 | osc |
-| Differential swing at code 3, 0.6 V (Vpp) | | 0.920 | 0.929 | 0.914 | osc |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.83 | 4.87 | osc |
-| Lowest frequency (GHz) | at most 2.36 | 2.2268 | 2.1402 | 2.3244 | tuning |
-| Highest frequency (GHz) | at least 2.52 | 2.6497 | 2.5535 | 2.7549 | tuning |
-| Smallest adjacent-code overlap (%) | at least 20 | 43.4 | 38.3 | 47.8 | tuning |
-| Tuning, 8 mismatch samples | as above | low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62% | | | tuning |
-| One-way tune span, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7 |
-| Smallest settled amplitude at a sub-band end (V peak) | | 0.362 | 0.373 | 0.348 | tuning |
-| Start-up t90 (ns) | at most 200 | 43.7 | 44.1 | 45.9 | startup |
-| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.5 to 44.0 | | | startup |
-| Tail headroom (mV) | at least 0 | 206.3 | 79.3 | 337.1 | headroom |
-| Largest voltage across two nets (V) | at most 1.6 | 1.457 | 1.435 | 1.576 | headroom |
-| Buffer swing, worst band end (mVpp) | at least 400 | 699 | 652 | 669 | buffer |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.1 | | | pushing |
-| Tank balance, codes 0 and 7 (%) | at most 1 | 0.012 | 0.011 | 0.013 | balance |
-| Phase noise at 1 MHz (dBc/Hz) | at most -108 | not built | | | model |
-| Model frequency error (%) | at most 1 | not built | | | model |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.46155 | 2.3712 | 2.56245 | osc, transistors |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.81 | 4.89 | osc, transistors |
+| Lowest frequency (GHz) | at most 2.36 | 2.2268 | 2.1402 | 2.3244 | tuning, transistors |
+| Highest frequency (GHz) | at least 2.52 | 2.6497 | 2.5535 | 2.7549 | tuning, transistors |
+| Smallest adjacent-code overlap (%) | at least 20 | 43.4 | 38.3 | 47.8 | tuning, transistors |
+| Tuning, 8 mismatch samples | as above | low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62% | | | tuning, transistors |
+| One-way tune span in 0.1 V steps, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7, transistors |
+| Start-up t90 (ns) | at most 200 | 43.7 | 44.1 | 45.9 | startup, transistors |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.5 to 44.0 | | | startup, transistors |
+| Tail headroom (mV) | at least 0 | 206.3 | 79.3 | 337.1 | headroom, transistors |
+| Largest voltage across two nets (V) | at most 1.6 | 1.457 | 1.435 | 1.576 | headroom, transistors |
+| Buffer swing, worst band end (mVpp) | at least 400 | 699 | 652 | 669 | buffer, transistors |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.1 | | | pushing, transistors |
+| Phase noise at 1 MHz, worst code (dBc/Hz) | at most -108 | -115.94 | -117.20 | -114.82 | model, an estimate |
+| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -115.94 | -117.20 | -114.82, missed | model, an estimate |
+| Model frequency error, worst code (%) | at most 1 | 0.086 | 0.089 | 0.095 | model against transistors |
+| Tank balance, codes 0 and 7 (%) | at most 1 | 0.012 | 0.011 | 0.013 | balance, extracted core alone |
 
 The supply current is judged at 1.2 V and 27 C with each corner's process. The tank balance
 is the row of `signoff/hutloc_core.toml`, an AC run of the extracted core alone. The same run
 passed the kit's DRC decks and LVS, caught the planted layout fault in LVS, and extracted
-608 fF of wiring capacitance against the 650 fF goal.
+608 fF of wiring capacitance against the 650 fF goal. The hutloc run caught both planted
+circuit faults: buffer loads with a tenth of their squares failed buffer_swing, and a mirror
+diode drawn 7.2 um wide (1:15 instead of 1:27) failed phase_noise.
+
+Both configurations ended at SIGNOFF PASS in that CI run: hutloc with every row met except the
+phase-noise stretch, which is printed and gates nothing, and hutloc_core with DRC, LVS, the
+balance row, the wiring goal and its fault. `signoff run signoff/hutloc.toml --release` on the
+same clone ended at SIGNOFF PASS in 1475 s, with the same figures, both circuit faults caught
+and the missed stretch printed as a note. The disabled bench, which gives the datasheet's
+current with en low, has no row, so sign-off does not run it, and its figures come from
+`signoff sim signoff/hutloc.toml disabled` on the same clone.
 
 One nanosecond of whole-circuit transient takes about 0.51 s of CPU time with the extracted
-core (the osc deck of this CI run at typical, 150 ns, rerun outside CI on one thread: 76 s of
-user time). On the schematic it took 0.49 s. `.ci/run` on a clean clone with an empty HOME took
-956 s of wall time on 8 cores (1047 s and 1078 s for the two earlier runs).
+core (the osc deck at typical, 150 ns, rerun outside CI on one thread at commit d8351cb: 76 s
+of user time). The model bench takes about 5 minutes a corner on one thread. `.ci/run` on a
+clean clone with an empty HOME took 1508 s of wall time on 8 cores, of which the rows of hutloc took 1144 s and its
+two circuit faults 330 s.
 
-Two records are kept outside CI. `make crossings` runs the tuning, startup, buffer and headroom
-benches at the corner crossings, and the corner crossings page (doc/crossings.rst) holds its
-figures. `make seed10` compares start-up from a 10 mV seed with the 1 mV seed. The design review
-table (doc/design_review.rst) and the design failure notes (doc/design_failures.rst) record how
-the design got here, the varactor side comparison among them.
+Five records are kept outside CI. `make crossings` runs the tuning, startup, buffer and
+headroom benches at the corner crossings (doc/crossings.rst). `make curves` records every code's
+tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst). `make model-records`
+solves the model over every tune voltage and records its phase noise from 10 kHz to 10 MHz
+(doc/phase_noise.rst). `make waveforms` records the start-up envelope and the buffer output that
+the datasheet plots. `make seed10` compares start-up from a 10 mV seed with the 1 mV seed. The design review table
+(doc/design_review.rst) and the design failure notes (doc/design_failures.rst) record how the
+design got here, the varactor side comparison and the search for the phase-noise fault among
+them.
+
+## Open items
+
+| Item | Best figure |
+|---|---|
+| Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -114.82 dBc/Hz at fast_hot, code 0 (model) |
+| Tuning that never reverses in 0.05 V steps at fast_hot (project item in `signoff/pending`) | codes 0 to 3 fall by up to 0.24 MHz from 1.15 to 1.2 V |
+| The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.95% drift against a 1% aim, 0.8% over 2.2 to 2.7 GHz |
 
 ## Layout
 
@@ -140,6 +165,10 @@ list, `signoff/pending`.
 | `make plots` | Plots the drawn core into `doc/layout.png` |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
+| `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI (about 25 minutes) |
+| `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 20 minutes) |
+| `make waveforms` | Records the start-up envelope and the buffer output at typical for the datasheet |
+| `make datasheet-plots` | Plots the datasheet's curves from the records in `doc/records/` |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -148,10 +177,10 @@ list, `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `cells/` | One subcircuit a file. `hutloc_tank_half.spice` is generated, the others are hand-written |
-| `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, and `headroom.py`, which runs the knee and swing decks of the headroom bench |
-| `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements) |
+| `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, the command benches `headroom.py` and `model.py` with their decks, and `command.py`, which runs a deck at the bench's corner |
+| `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements), `model.py` (the behavioural model: describing-function solve, Leeson and Rael-Abidi) |
 | `layout/` | `hutloc_core.py`, which draws the core with the kit's PCells, and `plot.py`, which plots it |
 | `signoff/` | `hutloc.toml` (every row, with the drawn core extracted), `hutloc_core.toml` (DRC, LVS and the tank balance of the drawn core), the locked copies `hutloc.limits.toml` and `hutloc_core.limits.toml`, and `pending` |
-| `records/` | Configurations of the runs kept outside CI: the corner crossings and the 10 mV seed |
-| `tests/` | pytest for the generator, the measurements and the layout's rule margins, and `faults/`, the planted layout fault |
-| `doc/` | Design review table, design failure notes, the corner crossings and `layout.png`, the drawn core |
+| `records/` | Configurations and scripts of the runs kept outside CI: the corner crossings, the 10 mV seed, the tuning curves, the model over the full grid, the datasheet's waveforms, and `plots.py`, which draws the datasheet's curves |
+| `tests/` | pytest for the generator, the measurements, the model and the layout's rule margins, `cases/` with the model's test inputs, and `faults/`, the three planted faults |
+| `doc/` | The datasheet, the design review table, the design failure notes, the record pages (corner crossings, tuning curves, phase noise), `records/` with the records' values, and the plots |
