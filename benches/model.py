@@ -244,10 +244,9 @@ def solve_code(folder, header, netlist, code, tunes, amplitudes):
     run_folder = folder / f"code{code.code}"
     small = code.small_signal_frequency()
     grid = drive(run_folder, header, netlist, code.code, small, tunes, amplitudes)
-    curve = {}
-    for tune in tunes:
-        oscillator = code.oscillator(small, {key: value for key, value in grid.items() if key[0] == tune})
-        curve[tune] = oscillator.solve()
+    oscillators = {tune: code.oscillator(small, {key: value for key, value in grid.items() if key[0] == tune})
+                   for tune in tunes}
+    curve = {tune: oscillator.solve() for tune, oscillator in oscillators.items()}
     amplitude, coarse = curve[TUNE]
 
     # Drive again at the solution, at 0.6 V and a step either side for the tuning slope
@@ -260,10 +259,9 @@ def solve_code(folder, header, netlist, code, tunes, amplitudes):
         frequencies[tune] = model.resonance(lambda f: code.network(f).imag + 2 * math.pi * f * capacitance,
                                             SOLVE_BAND)
     slope = (frequencies[points[2]] - frequencies[points[0]]) / (2 * SLOPE_STEP)
-    oscillator = code.oscillator(small, {key: value for key, value in grid.items() if key[0] == TUNE})
     curve[TUNE] = (amplitude, frequencies[TUNE])
-    return {"amplitude": amplitude, "frequency": frequencies[TUNE], "coarse": coarse, "slope": slope,
-            "oscillator": oscillator, "curve": curve}
+    return {"amplitude": amplitude, "frequency": frequencies[TUNE], "slope": slope,
+            "oscillator": oscillators[TUNE], "curve": curve}
 
 
 def main():
