@@ -256,8 +256,7 @@ def solve_code(folder, header, netlist, code, tunes, amplitudes):
     frequencies = {}
     for tune in points:
         capacitance = refined[(tune, amplitude)].imag / (2 * math.pi * coarse)
-        frequencies[tune] = model.resonance(lambda f: code.network(f).imag + 2 * math.pi * f * capacitance,
-                                            SOLVE_BAND)
+        frequencies[tune] = model.loaded_frequency(code.network, capacitance, SOLVE_BAND)
     slope = (frequencies[points[2]] - frequencies[points[0]]) / (2 * SLOPE_STEP)
     curve[TUNE] = (amplitude, frequencies[TUNE])
     return {"amplitude": amplitude, "frequency": frequencies[TUNE], "slope": slope,

@@ -88,6 +88,16 @@ def resonance(susceptance, frequencies):
     return frequencies[k] - values[k] * (frequencies[k + 1] - frequencies[k]) / (values[k + 1] - values[k])
 
 
+def total_susceptance(network, frequency, capacitance):
+    """Susceptance of the linear network with the core's capacitance across it."""
+    return network(frequency).imag + 2 * math.pi * frequency * capacitance
+
+
+def loaded_frequency(network, capacitance, frequencies):
+    """Resonance of the linear network loaded by the core's capacitance."""
+    return resonance(lambda f: total_susceptance(network, f, capacitance), frequencies)
+
+
 class Oscillator:
     """One side of the differential oscillator: a linear network and the core's describing function.
 
@@ -112,8 +122,7 @@ class Oscillator:
 
     def frequency(self, amplitude):
         """Frequency at which the total susceptance is zero for a given amplitude."""
-        capacitance = self.core(amplitude)[1]
-        return resonance(lambda f: self.network(f).imag + 2 * math.pi * f * capacitance, self.frequencies)
+        return loaded_frequency(self.network, self.core(amplitude)[1], self.frequencies)
 
     def net_conductance(self, amplitude):
         """Total conductance at the amplitude's own frequency, negative while the swing grows."""
@@ -150,11 +159,9 @@ class Oscillator:
         frequency = self.frequency(amplitude)
         capacitance = self.core(amplitude)[1]
         step = frequency * relative_step
-
-        def susceptance(f):
-            return self.network(f).imag + 2 * math.pi * f * capacitance
-
-        return (susceptance(frequency + step) - susceptance(frequency - step)) / (4 * math.pi * step)
+        rise = (total_susceptance(self.network, frequency + step, capacitance)
+                - total_susceptance(self.network, frequency - step, capacitance))
+        return rise / (4 * math.pi * step)
 
 
 def loaded_q(frequency, conductance, susceptance_slope):

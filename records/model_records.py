@@ -3,9 +3,10 @@
 
 import csv
 import datetime
-import subprocess
 import sys
 from pathlib import Path
+
+from provenance import commit, uncommitted
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "model.sim.model_full" / "spec" / "model_full"
@@ -21,18 +22,10 @@ READ_PATHS = ("cells", "benches/harness.inc", "benches/model*", "benches/command
               "layout", "records/model.toml", "records/model_records.py")
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"model_records: git {' '.join(arguments)} failed")
-    return result.stdout.rstrip()
-
-
 def tree_state():
     """The commit, and the files that the run read which differ from it."""
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--untracked-files=all", "--",
-                                               *READ_PATHS).splitlines())
-    state = f"commit {git('rev-parse', '--short', 'HEAD')}"
+    changed = uncommitted(READ_PATHS)
+    state = f"commit {commit()}"
     return state + (", with these files not yet committed: " + " ".join(changed) if changed else "")
 
 

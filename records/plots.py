@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from PIL import Image, PngImagePlugin  # noqa: E402
+from provenance import shown  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc/records"
@@ -41,11 +42,6 @@ TEXT_COLUMNS = ("corner", "band_end")
 
 class PlotError(Exception):
     pass
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def read_record(path, columns):
