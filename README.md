@@ -76,9 +76,10 @@ balance row, the wiring goal and its fault. `signoff run signoff/hutloc.toml --r
 same clone ended at SIGNOFF PASS in 1475 s, with the same figures, both circuit faults caught
 and the missed stretch printed as a note. The disabled bench, which gives the datasheet's
 current with en low, has no row, so sign-off does not run it, and its figures come from
-`signoff sim signoff/hutloc.toml disabled` on the same clone. The one code change after 91a9f21,
-b918f60, tidies the model bench. `.ci/run` on a clean clone of it ended at SIGNOFF PASS for both
-configurations in 1485 s, with every figure and both fault catches equal to those above.
+`signoff sim signoff/hutloc.toml disabled` on the same clone. Two code changes came after 91a9f21,
+b918f60 and 0acd165, which tidy the model bench and share the records' helpers. `.ci/run` on a
+clean clone of each ended at SIGNOFF PASS for both configurations (1485 s and 1315 s), with
+every figure equal to those above.
 
 One nanosecond of whole-circuit transient takes about 0.51 s of CPU time with the extracted
 core (the osc deck at typical, 150 ns, rerun outside CI on one thread at commit d8351cb: 76 s
