@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 from hutloc import inductor
 
@@ -30,10 +31,23 @@ OPERATING_BAND_HZ = (2.2e9, 2.7e9)  # tuning range of 2.22 to 2.66 GHz
 R_TOLERANCE = 0.02
 L_TOLERANCE = 0.01
 L_TOLERANCE_OUTSIDE = 0.10  # a passive R-L ladder cannot hold L flat while R rises as f^1.2
-DESIGN_TOLERANCE = 0.002  # keeps the netlist's Q at the design frequency on 8.0
+DESIGN_TOLERANCE = 0.0005  # keeps the netlist's Q at the design frequency on 8.0
 CORNERS_HZ = np.logspace(8, 11, 10)  # candidate section corners, 0.1 to 100 GHz
-FIT_ITERATIONS = 150
+L_MAIN_FLOOR = 0.5  # least share of L left in lmain
 CHECK_FREQUENCIES_HZ = (1e9, 1.58e9, 2e9, 2.22e9, 2.44e9, 2.66e9, 4e9, 8e9)
+
+# Temperature
+NOMINAL_TEMPERATURE_C = 27.0  # ngspice tnom
+CORNER_TEMPERATURES_C = (-40.0, 85.0)
+METAL_TC1 = 3.53e-3  # TC1 of the kit's Rparasitic model, aluminium
+SKIN_TC1 = METAL_TC1 / 2  # skin and crowding resistance goes as the root of resistivity
+# Assume a lightly doped p substrate whose resistivity follows hole mobility, about T^2.2
+# near room temperature. The kit gives no coefficient for it (ptap1 has none).
+SUBSTRATE_TC1 = 2.2 / 300.15
+
+# Netlist
+DIGITS = 5
+ROUNDING_MARGIN = 1e-9
 
 DEFAULT_OUT = Path("cells") / "hutloc_tank_half.spice"
 
@@ -79,6 +93,20 @@ class Ladder:
     l_main: float
     r_dc: float
     sections: tuple  # (resistance, inductance) pairs
+    tc1: tuple = ()  # per kelvin, r_dc first, then each section resistance
+
+    def at(self, temperature):
+        if not self.tc1:
+            return self
+        dt = temperature - NOMINAL_TEMPERATURE_C
+        sections = tuple((resistance * (1 + tc1 * dt), inductance)
+                         for (resistance, inductance), tc1 in zip(self.sections, self.tc1[1:]))
+        return Ladder(self.l_main, self.r_dc * (1 + self.tc1[0] * dt), sections)
+
+    def rounded(self):
+        return Ladder(round_digits(self.l_main), round_digits(self.r_dc),
+                      tuple((round_digits(r), round_digits(l)) for r, l in self.sections),
+                      tuple(round_digits(tc1) for tc1 in self.tc1))
 
     def impedance(self, f_hz):
         s = 2j * math.pi * np.asarray(f_hz, dtype=float)
@@ -88,28 +116,27 @@ class Ladder:
         return z
 
 
-def nonnegative_least_squares(matrix, target, iterations=500):
-    # Lawson and Hanson active-set method
-    columns = matrix.shape[1]
-    passive = np.zeros(columns, dtype=bool)
-    solution = np.zeros(columns)
-    gradient = matrix.T @ (target - matrix @ solution)
-    for _ in range(iterations):
-        if passive.all() or np.max(np.where(passive, -np.inf, gradient)) <= 1e-10:
-            break
-        passive[int(np.argmax(np.where(passive, -np.inf, gradient)))] = True
-        while True:
-            trial = np.zeros(columns)
-            trial[passive] = np.linalg.lstsq(matrix[:, passive], target, rcond=None)[0]
-            if np.all(trial[passive] > 0):
-                solution = trial
-                break
-            blocked = passive & (trial <= 0)
-            step = np.min(solution[blocked] / (solution[blocked] - trial[blocked]))
-            solution = solution + step * (trial - solution)
-            passive &= solution > 1e-14
-        gradient = matrix.T @ (target - matrix @ solution)
-    return solution
+def minimax_fit(matrix, target, bounds):
+    # Minimise t subject to |matrix @ x - target| <= t, as a linear program
+    rows, columns = matrix.shape
+
+    # Scale each column to a peak of 1
+    scale = np.max(np.abs(matrix), axis=0)
+    scaled = matrix / scale
+    scaled_bounds = [(None if low is None else low * k, None if high is None else high * k)
+                     for (low, high), k in zip(bounds, scale)]
+
+    # Stack both signs of each row, with t as the last column
+    ones = np.ones((rows, 1))
+    constraints = np.vstack([np.hstack([scaled, -ones]), np.hstack([-scaled, -ones])])
+    limits = np.concatenate([target, -target])
+    cost = np.zeros(columns + 1)
+    cost[-1] = 1.0
+    result = linprog(cost, A_ub=constraints, b_ub=limits, bounds=scaled_bounds + [(0, None)],
+                     method="highs")
+    if result.status != 0:
+        raise RuntimeError(f"ladder fit failed: {result.message}")
+    return result.x[:-1] / scale, float(result.x[-1])
 
 
 def fit_frequencies():
@@ -144,19 +171,61 @@ def fit_ladder(model):
     matrix = np.vstack([r_columns * r_scale[:, None], l_columns * l_scale[:, None]])
     target = np.concatenate([r_target * r_scale, model.inductance * l_scale])
 
-    # Approach the minimax fit by reweighting the worst rows (Lawson)
-    weights = np.ones(len(target))
-    best, best_error = None, np.inf
-    for _ in range(FIT_ITERATIONS):
-        root = np.sqrt(weights)
-        solution = nonnegative_least_squares(matrix * root[:, None], target * root)
-        residual = np.abs(matrix @ solution - target)
-        if residual.max() < best_error:
-            best, best_error = solution, residual.max()
-        weights = np.maximum(weights * residual / np.sum(weights * residual), 1e-12)
-
+    # Bound lmain from below. The plain minimax empties lmain into the 100 GHz section,
+    # which leaves the coil a resistor of some 500 ohm above 100 GHz.
+    bounds = [(0.0, None), (L_MAIN_FLOOR * model.inductance, None)] + [(0.0, None)] * len(sigma)
+    best, _ = minimax_fit(matrix, target, bounds)
     sections = tuple((float(r), float(r / s)) for r, s in zip(best[2:], sigma) if r > 1e-6)
     return Ladder(l_main=float(best[1]), r_dc=float(best[0]), sections=sections)
+
+
+# Temperature
+
+def heated_resistance(model, f_hz, temperature):
+    dt = temperature - NOMINAL_TEMPERATURE_C
+    ac = model.resistance(f_hz) - model.r_dc
+    return model.r_dc * (1 + METAL_TC1 * dt) + ac * (1 + SKIN_TC1 * dt)
+
+
+def fit_temperature_coefficients(ladder, model):
+    f = fit_frequencies()
+    omega = 2 * math.pi * f
+    s = 1j * omega
+    r_target = model.resistance(f)
+    r_tolerance, l_tolerance = fit_tolerances(f)
+    span = max(abs(t - NOMINAL_TEMPERATURE_C) for t in CORNER_TEMPERATURES_C)
+
+    # Columns: dZ/dT per unit tc1 of r_dc, then of each section resistance
+    columns = [np.full(len(f), ladder.r_dc, dtype=complex)]
+    for resistance, inductance in ladder.sections:
+        columns.append(resistance * (s * inductance) ** 2 / (resistance + s * inductance) ** 2)
+    slope = np.stack(columns, axis=1)
+    r_slope = heated_resistance(model, f, NOMINAL_TEMPERATURE_C + 1) - r_target
+
+    # Scale rows to their tolerance at the farther corner, and hold L still
+    r_scale = span / (r_tolerance * r_target)
+    l_scale = span / (l_tolerance * model.inductance)
+    matrix = np.vstack([slope.real * r_scale[:, None], slope.imag / omega[:, None] * l_scale[:, None]])
+    target = np.concatenate([r_slope * r_scale, np.zeros(len(f))])
+
+    # Bound each tc1 by the metal's. A section far above its corner must run cold to heat
+    # the coil, and unbounded tc1 swing its resistor so far that the first-order fit fails.
+    tc1, _ = minimax_fit(matrix, target, [(-METAL_TC1, METAL_TC1)] * matrix.shape[1])
+    return Ladder(ladder.l_main, ladder.r_dc, ladder.sections, tuple(float(value) for value in tc1))
+
+
+def tank_ladder(model):
+    # Round the ladder before its tc1 fit, so the tc1 suit the values written
+    ladder = fit_ladder(model).rounded()
+    return fit_temperature_coefficients(ladder, model).rounded()
+
+
+def half_y11(ladder, model, f_hz, temperature=NOMINAL_TEMPERATURE_C):
+    # Y11 of the written half with p2 grounded, as ngspice sees it
+    f = np.asarray(f_hz, dtype=float)
+    z = ladder.at(temperature).impedance(f)
+    r_sub = model.r_sub * (1 + round_digits(SUBSTRATE_TC1) * (temperature - NOMINAL_TEMPERATURE_C))
+    return inductor.port1_admittance(f, z.imag / (2 * math.pi * f), z.real, model.c1, model.c12, r_sub)
 
 
 def transient_impedance(ladder, f_hz, steps_per_period=400, periods=20):
@@ -190,58 +259,84 @@ def transient_impedance(ladder, f_hz, steps_per_period=400, periods=20):
     return 2 * np.mean(window * phase)
 
 
-def ladder_errors(ladder, model, f_hz):
-    z = np.asarray(ladder.impedance(f_hz))
+def ladder_errors(ladder, model, f_hz, temperature=NOMINAL_TEMPERATURE_C):
+    z = np.asarray(ladder.at(temperature).impedance(f_hz))
     omega = 2 * math.pi * np.asarray(f_hz)
-    r_error = z.real / model.resistance(f_hz) - 1
+    r_error = z.real / heated_resistance(model, f_hz, temperature) - 1
     l_error = z.imag / omega / model.inductance - 1
     return r_error, l_error
 
 
+def inductance_drift(ladder, f_hz, temperature):
+    return ladder.at(temperature).impedance(f_hz).imag / ladder.impedance(f_hz).imag - 1
+
+
 # Netlist
 
+def stable(value, spec):
+    # Refuse digits that a last-bit change could flip. The fit's inputs come through
+    # numpy's SIMD math, whose last bits follow the processor, and the netlist is
+    # compared byte for byte after a rebuild.
+    text = format(value, spec)
+    for sign in (-1, 1):
+        if format(value * (1 + sign * ROUNDING_MARGIN), spec) != text:
+            raise ValueError(f"{value!r} lies within {ROUNDING_MARGIN:g} of a rounding boundary of "
+                             f"'{spec}', so its printed digits depend on the processor")
+    return text
+
+
 def fmt(value):
-    return f"{value:.6e}"
+    return stable(value, f".{DIGITS - 1}e")
+
+
+def round_digits(value):
+    return float(fmt(value))
 
 
 def netlist_text(spiral, model, ladder, stack):
+    # Print each value once, rounded, so the ladder the netlist holds is the one checked
     f_peak, q_peak = model.peak_q()
     coil = stack.conductor(inductor.COIL_LAYER)
+    substrate_tc1 = fmt(SUBSTRATE_TC1)
     lines = [
         "* Hutloc tank half",
         "* Generated by python3 -m hutloc.tank. Do not edit, regenerate instead.",
         "* Lumped model of an octagonal TopMetal2 spiral, which is not drawn.",
-        f"* Spiral: width {spiral.width:.3f} um, spacing {spiral.spacing:.3f} um, "
-        f"{spiral.turns:g} turns, inner radius {spiral.inner_radius:.3f} um, "
-        f"outer diameter {spiral.outer_diameter:.3f} um",
-        f"* Stack: {coil.sheet_resistance * 1000:.3f} mohm/sq, T_OX {stack.height(inductor.COIL_LAYER):.3f} um",
-        f"* Model: L {model.inductance * 1e9:.4f} nH, R0 {model.r_dc:.4f} ohm, "
-        f"k1 {model.k1:g} ohm, k2 {model.k2:g}, Q {float(model.q(DESIGN_FREQUENCY_HZ)):.3f} "
-        f"at {DESIGN_FREQUENCY_HZ / 1e9:g} GHz, peak Q {q_peak:.3f} at {f_peak / 1e9:.3f} GHz",
+        f"* Spiral: width {stable(spiral.width, '.3f')} um, spacing {stable(spiral.spacing, '.3f')} um, "
+        f"{spiral.turns:g} turns, inner radius {stable(spiral.inner_radius, '.3f')} um, "
+        f"outer diameter {stable(spiral.outer_diameter, '.2f')} um",
+        f"* Stack: {stable(coil.sheet_resistance * 1000, '.3f')} mohm/sq, "
+        f"T_OX {stable(stack.height(inductor.COIL_LAYER), '.3f')} um",
+        f"* Model: L {stable(model.inductance * 1e9, '.4f')} nH, R0 {stable(model.r_dc, '.4f')} ohm, "
+        f"k1 {model.k1:g} ohm, k2 {model.k2:g}, Q {stable(float(model.q(DESIGN_FREQUENCY_HZ)), '.3f')} "
+        f"at {DESIGN_FREQUENCY_HZ / 1e9:g} GHz, peak Q {stable(q_peak, '.3f')} "
+        f"at {stable(f_peak / 1e9, '.3f')} GHz",
+        f"* tc1: R0 {METAL_TC1:g}/K (kit's Rparasitic TC1), k1*f^k2 half that (skin depth), "
+        f"R_SUB {substrate_tc1}/K (assumed, p substrate); ladder tc1 fitted to them",
         "",
         ".subckt hutloc_tank_half p1 p2 vss",
         "",
         "* Coil, R(f) = R0 + k1*f^k2 as an R-L ladder",
         f"lmain p1 n1 {fmt(ladder.l_main)}",
-        f"rdc n1 n2 {fmt(ladder.r_dc)}",
+        f"rdc n1 n2 {fmt(ladder.r_dc)} tc1={fmt(ladder.tc1[0])}",
     ]
     node = 2
-    for index, (resistance, inductance) in enumerate(ladder.sections, start=1):
+    for index, ((resistance, inductance), tc1) in enumerate(zip(ladder.sections, ladder.tc1[1:]), start=1):
         next_node = f"n{node + 1}" if index < len(ladder.sections) else "p2"
         corner = resistance / inductance / (2 * math.pi)
-        lines.append(f"* Section {index}, corner {corner / 1e9:.3f} GHz")
-        lines.append(f"r{index} n{node} {next_node} {fmt(resistance)}")
+        lines.append(f"* Section {index}, corner {stable(corner / 1e9, '.3f')} GHz")
+        lines.append(f"r{index} n{node} {next_node} {fmt(resistance)} tc1={fmt(tc1)}")
         lines.append(f"l{index} n{node} {next_node} {fmt(inductance)}")
         node += 1
     if not ladder.sections:
-        lines[-1] = f"rdc n1 p2 {fmt(ladder.r_dc)}"
+        lines[-1] = lines[-1].replace(" n2 ", " p2 ")
     lines += [
         "",
         "* Substrate coupling, C1 and C2 by formulas (5) and (6), R_SUB by (9)",
         f"c1 p1 s1 {fmt(model.c1)}",
-        f"rsub1 s1 vss {fmt(model.r_sub)}",
+        f"rsub1 s1 vss {fmt(model.r_sub)} tc1={substrate_tc1}",
         f"c2 p2 s2 {fmt(model.c2)}",
-        f"rsub2 s2 vss {fmt(model.r_sub)}",
+        f"rsub2 s2 vss {fmt(model.r_sub)} tc1={substrate_tc1}",
         "",
         "* Winding and bridge coupling by formula (7)",
         f"c12 p1 p2 {fmt(model.c12)}",
@@ -253,34 +348,40 @@ def netlist_text(spiral, model, ladder, stack):
 
 # ngspice check
 
-def ngspice_y11(netlist, frequencies_hz, workdir):
+def run_ngspice(deck, workdir, result_name):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RuntimeError("ngspice is not on PATH")
     workdir = Path(workdir)
-    result = workdir / "y11.txt"
+    result = workdir / result_name
+    result.unlink(missing_ok=True)
+    (workdir / "deck.sp").write_text(deck)
+    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True)
+    if run.returncode != 0 or not result.is_file():
+        raise RuntimeError(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
+    return np.atleast_2d(np.loadtxt(result))
+
+
+def ngspice_y11(netlist, frequencies_hz, workdir, temperature=NOMINAL_TEMPERATURE_C):
     deck = "\n".join([
         "* Tank half Y11",
         f".include {Path(netlist).resolve()}",
+        f".options temp={temperature:g}",
         "xhalf p1 0 0 hutloc_tank_half",
         "vdrive p1 0 dc 0 ac 1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"ac lin {len(frequencies_hz)} {fmt(frequencies_hz[0])} {fmt(frequencies_hz[-1])}",
+        f"ac lin {len(frequencies_hz)} {frequencies_hz[0]:.12g} {frequencies_hz[-1]:.12g}",
         "let y11 = -i(vdrive)/v(p1)",
         "let y11re = real(y11)",
         "let y11im = imag(y11)",
-        f"wrdata {result} y11re y11im",
+        "wrdata y11.txt y11re y11im",
         ".endc",
         ".end",
         "",
     ])
-    (workdir / "y11.sp").write_text(deck)
-    run = subprocess.run([ngspice, "-b", "y11.sp"], cwd=workdir, capture_output=True, text=True)
-    if run.returncode != 0 or not result.is_file():
-        raise RuntimeError(f"ngspice failed:\n{run.stdout}\n{run.stderr}")
-    data = np.loadtxt(result)
+    data = run_ngspice(deck, workdir, "y11.txt")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
@@ -297,6 +398,10 @@ def check_in_ngspice(netlist, model, workdir=None, points=701):
 
 
 # Command line
+
+def temperatures():
+    return sorted((*CORNER_TEMPERATURES_C, NOMINAL_TEMPERATURE_C))
+
 
 def report_errors(label, f, r_error, l_error):
     inside = (f >= OPERATING_BAND_HZ[0]) & (f <= OPERATING_BAND_HZ[1])
@@ -342,13 +447,27 @@ def build(out, check=False, itf=None):
           f"asks for {area:.0f} um2, an average outer radius of "
           f"{inductor.average_outer_radius(spiral.inner_radius, area):.1f} um by (12)")
 
-    # Fit the ladder
-    print(f"tank: fitting the R-L ladder from {FIT_BAND_HZ[0] / 1e9:g} to {FIT_BAND_HZ[1] / 1e9:g} GHz")
-    ladder = fit_ladder(model)
+    # Fit the ladder and its tc1
+    print(f"tank: fitting the R-L ladder from {FIT_BAND_HZ[0] / 1e9:g} to {FIT_BAND_HZ[1] / 1e9:g} GHz "
+          f"and its tc1 for {' and '.join(f'{t:g}' for t in CORNER_TEMPERATURES_C)} C")
+    ladder = tank_ladder(model)
     print(f"tank: {len(ladder.sections)} sections, L_main {ladder.l_main * 1e9:.4f} nH, "
-          f"R_dc {ladder.r_dc:.4f} ohm")
+          f"R_dc {ladder.r_dc:.4f} ohm, tc1 {', '.join(f'{tc1:.3e}' for tc1 in ladder.tc1)}/K")
     f = fit_frequencies()
     report_errors("AC", f, *ladder_errors(ladder, model, f))
+
+    # Check the heated ladder
+    inside = (f >= OPERATING_BAND_HZ[0]) & (f <= OPERATING_BAND_HZ[1])
+    for temperature in CORNER_TEMPERATURES_C:
+        r_error, _ = ladder_errors(ladder, model, f, temperature)
+        drift = inductance_drift(ladder, f, temperature)
+        print(f"tank: {temperature:g} C from {OPERATING_BAND_HZ[0] / 1e9:g} to {OPERATING_BAND_HZ[1] / 1e9:g} GHz: "
+              f"R {np.max(np.abs(r_error[inside])) * 100:.2f}% from the heated model, "
+              f"L {np.max(np.abs(drift[inside])) * 100:.3f}% from its {NOMINAL_TEMPERATURE_C:g} C value")
+    q_half = [float(inductor.quality_factor(half_y11(ladder, model, DESIGN_FREQUENCY_HZ, temperature)))
+              for temperature in temperatures()]
+    print(f"tank: half Q at {DESIGN_FREQUENCY_HZ / 1e9:g} GHz: "
+          + ", ".join(f"{q:.3f} at {t:g} C" for q, t in zip(q_half, temperatures())))
 
     # Check the ladder in the time domain
     r_errors, l_errors = [], []
@@ -376,6 +495,12 @@ def build(out, check=False, itf=None):
         peak = int(np.argmax(q_spice))
         print(f"tank: ngspice peak Q {q_spice[peak]:.3f} at {f[peak] / 1e9:.2f} GHz "
               f"({(f[1] - f[0]) / 1e6:.0f} MHz steps), model {q_peak:.3f} at {f_peak / 1e9:.2f} GHz")
+        with tempfile.TemporaryDirectory() as scratch:
+            for temperature in temperatures():
+                f, y11 = ngspice_y11(out, [DESIGN_FREQUENCY_HZ], scratch, temperature)
+                print(f"tank: {temperature:g} C, {DESIGN_FREQUENCY_HZ / 1e9:g} GHz: "
+                      f"Q ngspice {float(inductor.quality_factor(y11[0])):.4f}, "
+                      f"ladder {float(inductor.quality_factor(half_y11(ladder, model, f[0], temperature))):.4f}")
     return spiral, model, ladder
 
 
