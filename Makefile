@@ -56,7 +56,7 @@ crossings: tank layout
 	@mkdir -p build/crossings
 	@failed=""; \
 	for bench in $(or $(CROSSINGS_BENCHES),tuning startup buffer headroom); do \
-	  for corner in $(or $(CROSSINGS_CORNERS),ss_cold_cap_bcs ff_hot_cap_wcs ff_hot_low_supply tt_cap_wcs tt_cap_bcs ss_cold_cap_typ ff_hot_cap_typ); do \
+	  for corner in $(or $(CROSSINGS_CORNERS),ss_cold_cap_bcs ff_hot_cap_wcs ff_hot_low_supply ss_cold_high_supply tt_cap_wcs tt_cap_bcs ss_cold_cap_typ ff_hot_cap_typ); do \
 	    echo "== $$bench at $$corner"; \
 	    signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
 	      | tee build/crossings/$$bench.$$corner.log; \

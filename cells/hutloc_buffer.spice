@@ -17,12 +17,13 @@ xpairp outn gatep tail vss sg13_lv_nmos w=16u l=0.13u ng=4
 xpairn outp gaten tail vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * Load the outputs
-* 250 ohm, 2u wide for 0.8 mA
-xloadp vdd outp vss rsil w=2u l=71u b=0
-xloadn vdd outn vss rsil w=2u l=71u b=0
+* 300 ohm, 2u wide for 0.8 mA. The gain of about 1.2 keeps 400 mVpp out at fast_hot and
+* 1.08 V, where the tank swings least.
+xloadp vdd outp vss rsil w=2u l=85u b=0
+xloadn vdd outn vss rsil w=2u l=85u b=0
 
 * Sink the tail current
-* 32 contract fingers, 16x the reference diode
-xtail tail bufbias vss vss sg13_lv_nmos w=64u l=1u ng=32
+* 32 fingers of 2.4 um, the diode's own width, for 16x iref
+xtail tail bufbias vss vss sg13_lv_nmos w=76.8u l=1u ng=32
 
 .ends hutloc_buffer

@@ -18,8 +18,8 @@ xpairn2 tankn tankp tail vss sg13_lv_nmos w=20u l=0.13u ng=1 rfmode=1
 xpairn3 tankn tankp tail vss sg13_lv_nmos w=20u l=0.13u ng=1 rfmode=1
 
 * Tail current source
-* 108 um by 1 um, 27x the bias diode for 2.7 mA. At 3 mA the tank peaked at 1.598 V at fast_hot,
-* at the 1.6 V device limit. 12 wide fingers keep the extracted device count low.
+* 108 um by 1 um in 12 wide fingers, which keep the extracted device count low. The bias diode
+* sets 2.64 mA at typical, measured, since its narrower fingers do not mirror by width alone.
 xtail tail tailg vss vss sg13_lv_nmos w=108u l=1u ng=12
 
 * Fixed tank capacitance
