@@ -19,6 +19,12 @@ SEED_FLOOR_V = 10e-6
 # Settled window of the short kicked runs
 KICKED_WINDOW = 15e-9
 
+# Kick of the tuning, span and curve decks, which start from the settled bias
+TUNING_KICK = 0.2e-9
+
+# Read window of the tuning, span and curve points, which the decks end on
+TUNING_WINDOW = 4e-9
+
 BAND_ENDS = ("top", "bottom")
 # Tune points as the span decks name their files
 SPAN_TUNES = "0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2".split()
@@ -42,8 +48,8 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
 
 
-def delivered(time, vdiff):
-    return measure.delivered(time, vdiff, EDGE, pulse=SEED_PULSE)
+def delivered(time, vdiff, edge=EDGE):
+    return measure.delivered(time, vdiff, edge, pulse=SEED_PULSE)
 
 
 def kicked_amplitude(time, vdiff, window=KICKED_WINDOW):
@@ -59,6 +65,16 @@ def kicked_frequency(name, wave):
     frequency = measure.frequency(time, vdiff, time[-1] - KICKED_WINDOW) / 1e9
     print(f"{name}: {frequency:.5f} GHz, {amplitude:.3f} V")
     return frequency, amplitude
+
+
+def tuning_point(name, wave):
+    """Frequency in GHz and amplitude of a tuning point, refused unless it is alive and settled."""
+    time, vdiff = wave["time"], wave["vdiff"]
+    reading = measure.settled_reading(time, vdiff, time[-1] - TUNING_WINDOW)
+    measure.check_alive(reading.amplitude, delivered(time, vdiff, TUNING_KICK), "kicked")
+    print(f"{name}: {reading.frequency / 1e9:.6f} GHz, {reading.amplitude:.4f} V, halves "
+          f"{reading.frequency_step / 1e6:+.4f} MHz and {reading.amplitude_step * 100:+.3f}% apart")
+    return reading.frequency / 1e9, reading.amplitude
 
 
 def osc(folder):
@@ -112,7 +128,7 @@ def tuning(folder):
         ends = []
         for tune in ("0", "1.2"):
             wave = measure.read_wrdata(folder / f"tuning_code{code}_tune{tune}.txt")
-            frequency, amplitudes[(code, tune)] = kicked_frequency(f"code {code} at {tune} V", wave)
+            frequency, amplitudes[(code, tune)] = tuning_point(f"code {code} at {tune} V", wave)
             ends.append(frequency)
         bands[code] = (min(ends), max(ends))
 
@@ -129,7 +145,7 @@ def span(folder, code):
     for tune in SPAN_TUNES:
         wave = measure.read_wrdata(folder / f"span_tune{tune}.txt")
         tunes.append(float(tune))
-        freqs.append(kicked_frequency(f"code {code} at {tune} V", wave)[0])
+        freqs.append(tuning_point(f"code {code} at {tune} V", wave)[0])
 
     # Keep only the span where frequency moves one way
     first, last = measure.monotonic_span(tunes, freqs)

@@ -1,6 +1,7 @@
 """Waveform measurements for the Hutloc benches."""
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,6 +12,28 @@ class MeasureError(ValueError):
 
 # Smallest final amplitude that counts as alive, as a multiple of what the run delivered
 ALIVE_RATIO = {"seeded": 30.0, "kicked": 0.5}
+
+# Largest frequency step between the halves of a settled read
+# 0.1 MHz sits between what settled and growing runs show over 2 ns halves. Zero crossings
+# resolve a settled run to 0.01 MHz, but the slow recoveries of the varactor gates (13 kohm,
+# about 35 ns) and of the tail bias filter (about 30 ns) still move a point by up to 0.05 MHz
+# between halves, code 0 at slow_cold the most. The 20 ns kicked run of code 7 at 0 V and
+# fast_hot, which read 0.78 MHz low while still growing, had halves 1.66 MHz apart.
+# The halves cannot see what those slow recoveries leave: a point read 5 to 9 ns after its kick
+# stands up to 0.1 MHz above its settled frequency at the band ends and 0.4 MHz at mid-tune.
+SETTLED_STEP_HZ = 0.1e6
+
+# Largest amplitude step between the halves, as a share of the amplitude
+# Settled runs agree within 0.13% at slow_cold and 0.09% elsewhere, against 11% for the growing
+# run, and 0.3% of amplitude moves code 7 at 0 V by about 0.05 MHz.
+SETTLED_STEP_AMPLITUDE = 3e-3
+
+
+class SettledReading(NamedTuple):
+    frequency: float
+    amplitude: float
+    frequency_step: float
+    amplitude_step: float
 
 
 def read_wrdata(path, scale="time"):
@@ -95,6 +118,45 @@ def mean_amplitude(time, value, start, stop=None):
     if len(chosen) < 3:
         raise MeasureError(f"fewer than three cycles between {start:.3g} s and {stop:.3g} s")
     return float(chosen.mean())
+
+
+def settled_reading(time, value, start, stop=None, *, frequency_tolerance=SETTLED_STEP_HZ,
+                    amplitude_tolerance=SETTLED_STEP_AMPLITUDE, min_cycles=6):
+    """Frequency and mean amplitude between start and stop, refused unless the two halves agree.
+
+    frequency_tolerance is in Hz and amplitude_tolerance a share of the amplitude.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("a settled read needs one value for each of two or more times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a settled read needs finite times and values")
+    stop = time[-1] if stop is None else stop
+    if not stop > start:
+        raise MeasureError(f"read window from {start:.3g} s to {stop:.3g} s is empty")
+
+    # Read the whole window, then each half
+    middle = 0.5 * (start + stop)
+    whole = frequency(time, value, start, stop, min_cycles)
+    amplitude = mean_amplitude(time, value, start, stop)
+    halves = ((start, middle), (middle, stop))
+    first, second = (frequency(time, value, low, high, min_cycles // 2) for low, high in halves)
+    first_amplitude, second_amplitude = (mean_amplitude(time, value, low, high) for low, high in halves)
+    reading = SettledReading(whole, amplitude, second - first,
+                             (second_amplitude - first_amplitude) / amplitude)
+
+    # Refuse a window whose halves still move
+    span = f"between {start * 1e9:.3g} and {stop * 1e9:.3g} ns"
+    if abs(reading.frequency_step) > frequency_tolerance:
+        raise MeasureError(
+            f"not settled {span}: the halves differ by {reading.frequency_step / 1e6:+.3f} MHz, "
+            f"more than {frequency_tolerance / 1e6:.3f} MHz")
+    if abs(reading.amplitude_step) > amplitude_tolerance:
+        raise MeasureError(
+            f"not settled {span}: the halves' amplitudes differ by {reading.amplitude_step * 100:+.2f}%, "
+            f"more than {amplitude_tolerance * 100:.2f}%")
+    return reading
 
 
 def settled_amplitude(time, value, window=20e-9):

@@ -48,7 +48,7 @@ def post_run(code):
         point = f"code {code} at {tune} V"
         try:
             wave = measure.read_wrdata(folder / f"curve_tune{tune}.txt")
-            frequency, amplitude = post.kicked_frequency(point, wave)
+            frequency, amplitude = post.tuning_point(point, wave)
         except measure.MeasureError as error:
             print(f"{point}: no frequency: {error}", file=sys.stderr)
             failed.append(tune)
@@ -129,8 +129,10 @@ def collect(runs, out):
                      f"# {tree}\n"
                      "# Whole circuit with the drawn core extracted (capacitance only) and the tank halves, "
                      "bias and buffer as schematic.\n"
-                     "# Each point is a 20 ns kicked transient from its own operating point. Frequency and "
-                     "differential peak amplitude are taken over its last 15 ns.\n")
+                     "# Each point is a kicked transient from its own operating point, 12.2 ns for the first "
+                     "and 9.2 ns for the others, whose kicks are sized to their amplitude. Frequency and "
+                     "differential peak amplitude are taken over its last 4 ns, and a point whose halves "
+                     "differ by more than the settled limits of hutloc/measure.py is refused.\n")
         table = csv.writer(stream)
         table.writerow(COLUMNS)
         for corner, code, tune, frequency, amplitude in rows:

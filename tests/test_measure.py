@@ -54,6 +54,108 @@ def test_frequency_of_dead_signal_fails():
         measure.frequency(time, np.full_like(time, 1e-3), 0)
 
 
+# settled reads
+
+def drifting_ring(frequency=2.3251e9, drift=0.0, amplitude=0.367, growth=0.0, stop=9.2e-9, step=5e-12):
+    """Ring whose frequency moves by drift (Hz/s) and whose amplitude by growth (share per s)."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * (frequency * time + 0.5 * drift * time ** 2) + 0.3
+    return time, amplitude * (1 + growth * time) * np.sin(phase)
+
+
+def test_settled_reading_known_answer():
+    print("a settled 2.3251 GHz, 0.367 V ring read over its last 4 ns")
+    time, value = drifting_ring()
+    reading = measure.settled_reading(time, value, time[-1] - 4e-9)
+    assert reading.frequency == pytest.approx(2.3251e9, abs=2e3)
+    assert reading.amplitude == pytest.approx(0.367, rel=2e-3)
+    assert abs(reading.frequency_step) < 2e3
+    assert abs(reading.amplitude_step) < 2e-4
+
+
+@pytest.mark.parametrize("drift_mhz_per_ns, settled", [(0.04, True), (0.06, False)])
+def test_settled_reading_frequency_drift(drift_mhz_per_ns, settled):
+    # Hand answer: the halves of a 4 ns window are 2 ns apart, so a drift of 0.04 MHz/ns puts them
+    # 0.08 MHz apart, under the 0.1 MHz limit, and 0.06 MHz/ns puts them 0.12 MHz apart
+    print(f"a ring drifting {drift_mhz_per_ns} MHz/ns is {'settled' if settled else 'refused'}")
+    time, value = drifting_ring(drift=drift_mhz_per_ns * 1e15)
+    start = time[-1] - 4e-9
+    if settled:
+        reading = measure.settled_reading(time, value, start)
+        assert reading.frequency_step == pytest.approx(2e-9 * drift_mhz_per_ns * 1e15, abs=3e3)
+    else:
+        with pytest.raises(measure.MeasureError, match="not settled.*MHz"):
+            measure.settled_reading(time, value, start)
+
+
+@pytest.mark.parametrize("growth_per_ns, settled", [(0.001, True), (0.002, False)])
+def test_settled_reading_amplitude_drift(growth_per_ns, settled):
+    # Hand answer: 0.1%/ns moves the halves 0.2% apart, under the 0.3% limit, and 0.2%/ns 0.4%
+    print(f"a ring growing {growth_per_ns * 100}%/ns at a steady frequency is "
+          f"{'settled' if settled else 'refused'}")
+    time, value = drifting_ring(growth=growth_per_ns * 1e9)
+    start = time[-1] - 4e-9
+    if settled:
+        assert measure.settled_reading(time, value, start).amplitude_step == pytest.approx(
+            2 * growth_per_ns, rel=0.2)
+    else:
+        with pytest.raises(measure.MeasureError, match="amplitudes differ"):
+            measure.settled_reading(time, value, start)
+
+
+def test_settled_reading_refuses_a_growing_kick():
+    print("a 66 mV kick still growing to 0.367 V, read over 5 to 20 ns like the old tuning points")
+    tau = 1.3e-9
+    final = 0.367
+    time = np.arange(0.0, 20e-9, 5e-12)
+    envelope = final / (1 + (final / 0.066 - 1) * np.exp(-np.maximum(time - 1e-9, 0.0) / tau))
+
+    # Let frequency follow amplitude at 0.15 MHz per % below the final amplitude
+    frequency = 2.3251e9 - 15e6 * (1 - envelope / final)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(time))))
+    value = envelope * np.sin(phase)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_reading(time, value, 5e-9)
+
+
+def test_settled_reading_of_a_dead_kick_fails():
+    print("a kick that decays leaves nothing to read")
+    time, value = edge_ring(lambda since: 0.4 * np.exp(-since / 1.3e-9), stop=9.2e-9, edge=0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_reading(time, value, time[-1] - 4e-9)
+
+
+def test_settled_reading_bad_input_fails():
+    print("mismatched, non-finite, empty or flat input to a settled read must raise")
+    time, value = drifting_ring()
+    with pytest.raises(measure.MeasureError, match="one value for each"):
+        measure.settled_reading(time, value[:-1], 5e-9)
+    garbled = value.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.settled_reading(time, garbled, 5e-9)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.settled_reading(time, value, 9.2e-9, 5e-9)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.settled_reading(time, np.full_like(time, 1e-3), 5e-9)
+
+
+def test_settled_reading_of_a_cut_waveform_file_fails(tmp_path):
+    print("a waveform file cut off in its last row must not be read")
+    time, value = drifting_ring()
+    path = tmp_path / "span_tune0.5.txt"
+    rows = "".join(f" {moment:.6e} {sample:.6e}\n" for moment, sample in zip(time, value))
+    path.write_text(" time vdiff\n" + rows[:-20])
+    with pytest.raises(measure.MeasureError, match="columns"):
+        wave = measure.read_wrdata(path)
+        measure.settled_reading(wave["time"], wave["vdiff"], wave["time"][-1] - 4e-9)
+
+
+def test_settled_reading_of_a_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "span_tune0.5.txt")
+
+
 # envelope and amplitude
 
 def test_amplitude_known_answer():
