@@ -24,6 +24,20 @@ foreach tune 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
   reset
   tran 1p $&stop 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
+
+  * Run a creeping point again for longer
+  * Where the pair's gain barely covers the loss (high codes at 0 V, fast_hot), the amplitude
+  * still creeps 5 ns after the kick. Such a point reruns with 12 ns more before it is written.
+  let first_half = (time ge (stop - 4n)) & (time lt (stop - 2n))
+  let second_half = time ge (stop - 2n)
+  let swing_first = vecmax(vdiff * first_half) - vecmin(vdiff * first_half)
+  let swing_second = vecmax(vdiff * second_half) - vecmin(vdiff * second_half)
+  if abs(swing_second - swing_first) > 2m * swing_second
+    let stop = stop + 12n
+    reset
+    tran 1p $&stop 0 5p
+    let vdiff = v(x1.tankp) - v(x1.tankn)
+  end
   wrdata span_tune{$tune}.txt vdiff
 
   * Size the next kick
