@@ -32,9 +32,9 @@ foreach tune 0 1.2
     * still creeps 5 ns after the kick. Such a point reruns with 12 ns more before it is written.
     let first_half = (time ge (stop - 4n)) & (time lt (stop - 2n))
     let second_half = time ge (stop - 2n)
-    let swing_first = vecmax(vdiff * first_half) - vecmin(vdiff * first_half)
-    let swing_second = vecmax(vdiff * second_half) - vecmin(vdiff * second_half)
-    if abs(swing_second - swing_first) > 2m * swing_second
+    let level_first = mean(abs(vdiff) * first_half) / mean(first_half)
+    let level_second = mean(abs(vdiff) * second_half) / mean(second_half)
+    if abs(level_second - level_first) > 1.5m * level_second
       let stop = stop + 12n
       reset
       tran 1p $&stop 0 5p
