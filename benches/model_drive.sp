@@ -35,23 +35,26 @@ set wr_singlescale
 set wr_vecnames
 save tankp tankn vdrivep#branch vdriven#branch
 
-* Grid of the run, which the model bench rewrites
-set stop_time = 3.27e-9
+* Points of the run, one entry each, which the model bench rewrites
+set points = ( 1 )
 set tunes = ( 0.6 )
-set amplitudes = ( 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 )
+set amplitudes = ( 0.4 )
+set frequencies = ( 2.45e9 )
+set steps = ( 2.040816e-12 )
+set stops = ( 2.040816e-09 )
 
-* Drive eight cycles, of which the model keeps the last four, settled to 0.1%
-foreach tune $tunes
-  foreach amp $amplitudes
-    alterparam tune=$tune
-    alterparam amp=$amp
-    reset
-    tran 2p $stop_time 0 5p
-    linearize tankp tankn vdrivep#branch vdriven#branch
-    let ip = -vdrivep#branch
-    let in = -vdriven#branch
-    wrdata model_drive_tune{$tune}_amp{$amp}.txt tankp tankn ip in
-  end
+* Drive four cycles, of which the model keeps the last, settled to about 0.2%
+* The step divides the period exactly, so that the kept samples span whole cycles.
+foreach point $points
+  alterparam tune=$tunes[$point]
+  alterparam amp=$amplitudes[$point]
+  alterparam fdrive=$frequencies[$point]
+  reset
+  tran $steps[$point] $stops[$point] 0 5p
+  linearize tankp tankn vdrivep#branch vdriven#branch
+  let ip = -vdrivep#branch
+  let in = -vdriven#branch
+  wrdata model_drive_point{$point}.txt tankp tankn ip in
 end
 .endc
 

@@ -5,14 +5,21 @@
 .include benches/harness.inc
 .param code=0 tune=0.6
 
+* Step the pair's current up and then down about its bias, after the settled window
+* The source draws the step out of the tail node, so the pair carries it. The model bench
+* rewrites this line and the stop time.
+.param tail_step=100u t_up=25n t_down=33n
+istep x1.xcore.tail 0 pwl(0 0 {t_up} 0 {t_up+50p} {tail_step} {t_down} {tail_step} {t_down+50p} {-tail_step})
+
 .control
 save x1.tankp x1.tankn
 set wr_singlescale
 set wr_vecnames
+set stop_time = 41n
 foreach code 0 1 2 3 4 5 6 7
   alterparam code=$code
   reset
-  tran 1p 25n 0 5p
+  tran 1p $stop_time 0 5p
   let vdiff = v(x1.tankp) - v(x1.tankn)
   wrdata model_osc_code{$code}.txt vdiff
 end

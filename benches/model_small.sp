@@ -5,7 +5,7 @@
 
 * Supply and bias reference
 vsup vdd 0 {vdd}
-iiref vdd iref 100u
+iiref vdd iref dc 100u ac 0
 rref vdd iref 1meg
 ven en_src 0 {en_on*vdd}
 ren en_src en 1k
@@ -63,65 +63,113 @@ rin noise_in 0 1k
 set wr_singlescale
 set wr_vecnames
 
-* Sweep the tank half and the buffer
-ac lin 481 1.8g 3.0g
-let tank = -i(vtank)
-let buffer = -(i(vbufp) - i(vbufn))
-wrdata model_tank.txt real(tank) imag(tank)
-wrdata model_buffer.txt real(buffer) imag(buffer)
+* Work of the run, which the model bench rewrites
+* The first run sweeps the tune voltage of every code, the later ones hold one code at its judged points.
+set first = 1
+set codes = ( 0 1 2 3 4 5 6 7 )
+set tunes = ( 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 )
+set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
 
-foreach code 0 1 2 3 4 5 6 7
-  alterparam code=$code
-  alterparam en_on=1
-  reset
+if $first = 1
+
+  * Sweep the tank half and the buffer
+  ac lin 481 1.8g 3.0g
+  let tank = -i(vtank)
+  let buffer = -(i(vbufp) - i(vbufn))
+  wrdata model_tank.txt real(tank) imag(tank)
+  wrdata model_buffer.txt real(buffer) imag(buffer)
 
   * Read the bias, then a 5 mV rise on the tail gate, then a 5 mV differential step
+  * With the tank nodes held, the bank code reaches neither the bias nor the tail, so code 0 serves all.
+  alterparam code=0
+  alterparam en_on=1
+  reset
   op
-  print i(vdp) i(vdn) v(tankp) v(tankn) > model_op_code{$code}.txt
+  print i(vdp) i(vdn) v(tankp) v(tankn) > model_op.txt
   alter vstep dc=-5m
   op
-  print i(vdp) i(vdn) v(tankp) v(tankn) >> model_op_code{$code}.txt
+  print i(vdp) i(vdn) v(tankp) v(tankn) >> model_op.txt
   alter vstep dc=0
   alter vdp dc=2.5m
   alter vdn dc=-2.5m
   op
-  print i(vdp) i(vdn) v(tankp) v(tankn) >> model_op_code{$code}.txt
+  print i(vdp) i(vdn) v(tankp) v(tankn) >> model_op.txt
   alter vdp dc=0
   alter vdn dc=0
 
-  * Sweep the core's small-signal admittance
-  ac lin 481 1.8g 3.0g
-  let core = (i(vdp) - i(vdn)) / (v(tankp) - v(tankn))
-  wrdata model_core_code{$code}.txt real(core) imag(core)
+  * Read the tail's noise
+  noise v(hold_mid) vin dec 10 10k 10g
+  setplot previous
+  wrdata model_noise_tail.txt onoise_spectrum
 
-  * Sweep the reference's path to a varactor gate
+  * Sweep the reference current's path to the tail current
   alter @vdp[acmag]=0
   alter @vdn[acmag]=0
-  alter @vvref[acmag]=1
-  ac dec 20 10k 100meg
-  let gate = v(xcore.gvp)
-  wrdata model_vref_code{$code}.txt mag(gate)
-  alter @vvref[acmag]=0
+  alter @iiref[acmag]=1
+  ac dec 10 100k 10g
+  let tail = i(vdp) + i(vdn)
+  wrdata model_iref.txt mag(tail)
+  alter @iiref[acmag]=0
   alter @vdp[acmag]=0.5
   alter @vdn[acmag]=0.5
 
-  * Read the pair's, the tail's and a varactor gate's noise
-  noise v(tankp,tankn) vin dec 20 10k 10g
-  setplot previous
-  wrdata model_noise_pair_code{$code}.txt onoise_spectrum
-  noise v(hold_mid) vin dec 20 10k 10g
-  setplot previous
-  wrdata model_noise_tail_code{$code}.txt onoise_spectrum
-  noise v(xcore.gvp) vin dec 20 10k 10g
-  setplot previous
-  wrdata model_noise_gate_code{$code}.txt onoise_spectrum
+  foreach code $codes
+    alterparam code=$code
+    alterparam en_on=1
+    reset
 
-  * Sweep the core with the tail off, for its passive loss
-  alterparam en_on=0
-  reset
-  ac lin 481 1.8g 3.0g
-  let core = (i(vdp) - i(vdn)) / (v(tankp) - v(tankn))
-  wrdata model_passive_code{$code}.txt real(core) imag(core)
+    * Sweep the core's small-signal admittance over the tune voltage
+    * 200 MHz steps suffice, because the core's susceptance is close to linear in frequency.
+    foreach point $points
+      alter vvtune dc=$tunes[$point]
+      ac lin 7 1.8g 3.0g
+      let core = (i(vdp) - i(vdn)) / (v(tankp) - v(tankn))
+      wrdata model_sweep_code{$code}_point{$point}.txt real(core) imag(core)
+    end
+  end
+
+else
+
+  foreach code $codes
+    foreach point $points
+      alterparam code=$code
+      alterparam tune=$tunes[$point]
+      alterparam en_on=1
+      reset
+
+      * Sweep the core's small-signal admittance
+      ac lin 121 1.8g 3.0g
+      let core = (i(vdp) - i(vdn)) / (v(tankp) - v(tankn))
+      wrdata model_core_point{$point}.txt real(core) imag(core)
+
+      * Sweep the reference's path to a varactor gate
+      alter @vdp[acmag]=0
+      alter @vdn[acmag]=0
+      alter @vvref[acmag]=1
+      ac dec 10 100k 10meg
+      let gate = v(xcore.gvp)
+      wrdata model_vref_point{$point}.txt mag(gate)
+      alter @vvref[acmag]=0
+      alter @vdp[acmag]=0.5
+      alter @vdn[acmag]=0.5
+
+      * Read the pair's noise near f0 and a varactor gate's noise near the offsets
+      noise v(tankp,tankn) vin lin 13 1.8g 3.0g
+      setplot previous
+      wrdata model_noise_pair_point{$point}.txt onoise_spectrum
+      noise v(xcore.gvp) vin dec 10 10k 20meg
+      setplot previous
+      wrdata model_noise_gate_point{$point}.txt onoise_spectrum
+
+      * Sweep the core with the tail off, for its passive loss
+      alterparam en_on=0
+      reset
+      ac lin 121 1.8g 3.0g
+      let core = (i(vdp) - i(vdn)) / (v(tankp) - v(tankn))
+      wrdata model_passive_point{$point}.txt real(core) imag(core)
+    end
+  end
+
 end
 .endc
 

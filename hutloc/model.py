@@ -23,7 +23,8 @@ def thermal_energy(celsius):
 def fundamental(time, value, frequency, cycles):
     """Complex amplitude X of the last whole cycles, for value = Re(X exp(j w t)).
 
-    The samples must be uniform in time, as ngspice's linearize leaves them.
+    The samples must be uniform in time, as ngspice's linearize leaves them, and a whole number
+    of them must span the cycles, so that the sum is an exact discrete Fourier transform.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -35,8 +36,13 @@ def fundamental(time, value, frequency, cycles):
     if step.size < 16 * cycles or np.ptp(step) > 1e-3 * step.mean():
         raise ModelError("the drive run is not uniformly sampled, run linearize before wrdata")
 
-    # Sum over an exact number of samples per window, so the window spans whole cycles
-    count = int(round(cycles * period / step.mean()))
+    # Refuse a window that ends part way through a sample
+    # A part sample biases the capacitance by about its share of the window, 0.1% at 2 ps.
+    samples = cycles * period / step.mean()
+    count = int(round(samples))
+    if abs(samples - count) > 1e-3:
+        raise ModelError(f"{cycles} cycles at {frequency / 1e9:.4f} GHz span {samples:.3f} samples, "
+                         f"not a whole number: step the run by a whole fraction of the period")
     window = slice(time.size - count, time.size)
     phase = np.exp(-2j * math.pi * frequency * time[window])
     return 2.0 * np.sum(value[window] * phase) / count
@@ -210,10 +216,103 @@ def dbc(linear):
 
 
 def density_allowed(offset, slope, transfer, phase_noise, penalty_db=1.0):
-    """Reference noise density (V^2/Hz) that raises the phase noise by penalty_db at offset.
+    """Noise density of an input that raises the phase noise by penalty_db at offset.
 
-    The reference reaches both varactor gates in common mode, through transfer, at the full
-    tuning slope.
+    The input reaches a quantity that moves the frequency by slope through transfer: vref
+    reaches both varactor gates in common mode at the full tuning slope, and iref reaches the
+    tail current through the mirror at the tail's frequency sensitivity.
     """
+    if slope == 0 or transfer == 0:
+        raise ModelError("an input with no path to the frequency has no noise limit")
     extra = phase_noise * (10 ** (penalty_db / 10) - 1)
     return extra * 2 * offset ** 2 / (slope * abs(transfer)) ** 2
+
+
+# Tuning slope
+
+def slope_peak(tunes, frequencies):
+    """Tune voltage of the steepest tuning slope, and that slope with its sign.
+
+    The slope is the central difference at each inner point of the sweep and the one-sided
+    second-order difference at its ends. An inner peak is placed at the vertex of the parabola
+    through the steepest point and its neighbours, and the slope returned is the steepest point's.
+    """
+    tunes = np.asarray(tunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if tunes.size < 3 or tunes.size != frequencies.size or np.any(np.diff(tunes) <= 0):
+        raise ModelError("a tune sweep needs three or more rising tune voltages, one frequency each")
+    if not np.all(np.isfinite(frequencies)):
+        raise ModelError("a tune sweep holds a frequency that is not a number")
+    slopes = np.gradient(frequencies, tunes, edge_order=2)
+    k = int(np.argmax(np.abs(slopes)))
+    if k == 0 or k == tunes.size - 1:
+        return float(tunes[k]), float(slopes[k])
+    fit = np.polyfit(tunes[k - 1:k + 2], np.abs(slopes[k - 1:k + 2]), 2)
+    vertex = -fit[1] / (2 * fit[0]) if fit[0] < 0 else tunes[k]
+    return float(np.clip(vertex, tunes[k - 1], tunes[k + 1])), float(slopes[k])
+
+
+# Amplitude guess
+
+def current_limited_amplitude(current, resistance):
+    """Differential peak amplitude (4/pi) I R of a pair that switches the whole tail current
+    into one side's parallel loss resistance R."""
+    if current <= 0 or resistance <= 0:
+        raise ModelError("the amplitude guess needs a positive current and resistance")
+    return 4 / math.pi * current * resistance
+
+
+# Frequency sensitivity to a current step
+
+def rising_crossings(time, value):
+    """Times at which value rises through zero, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    fraction = -value[index] / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_frequency(crossings, start, stop, least):
+    """Mean frequency from the rising crossings between start and stop, and the window's centre."""
+    chosen = crossings[(crossings >= start) & (crossings <= stop)]
+    if chosen.size - 1 < least:
+        raise ModelError(f"only {max(chosen.size - 1, 0)} cycles between {start * 1e9:.2f} and "
+                         f"{stop * 1e9:.2f} ns, {least} needed")
+    return (chosen.size - 1) / (chosen[-1] - chosen[0]), 0.5 * (chosen[0] + chosen[-1])
+
+
+def drift_rate(crossings, start, stop, least):
+    """Slope in Hz/s of a straight line fitted to the cycle-by-cycle frequency between start and stop."""
+    chosen = crossings[(crossings >= start) & (crossings <= stop)]
+    if chosen.size - 1 < least:
+        raise ModelError(f"only {max(chosen.size - 1, 0)} cycles to fit the drift between "
+                         f"{start * 1e9:.2f} and {stop * 1e9:.2f} ns, {least} needed")
+    centres = 0.5 * (chosen[1:] + chosen[:-1])
+    return float(np.polyfit(centres - centres.mean(), 1.0 / np.diff(chosen), 1)[0])
+
+
+def step_sensitivity(time, value, current, up, down, settle, window, baseline, least=5):
+    """Frequency change per unit current, df/dI, with its sign, from a run whose current steps
+    from its bias to bias + current at up and to bias - current at down.
+
+    The frequency is read over window after settle from each step, and the difference of the
+    two levels, over twice the current, cancels the curvature of f(I). The drift of the
+    frequency is fitted over baseline before up and taken out of both levels. Returns df/dI
+    and the two drift-corrected frequency changes from the bias, in Hz.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if current <= 0 or not up + settle + window <= down:
+        raise ModelError("the current steps must be positive and the high window must end before the step down")
+    if time[-1] < down + settle + window:
+        raise ModelError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the window after the step "
+                         f"down ends at {(down + settle + window) * 1e9:.2f} ns")
+    crossings = rising_crossings(time, value)
+    rate = drift_rate(crossings, up - baseline, up, least)
+    rest, rest_time = window_frequency(crossings, up - baseline, up, least)
+    high, high_time = window_frequency(crossings, up + settle, up + settle + window, least)
+    low, low_time = window_frequency(crossings, down + settle, down + settle + window, least)
+    rise = high - rest - rate * (high_time - rest_time)
+    fall = low - rest - rate * (low_time - rest_time)
+    return (rise - fall) / (2 * current), rise, fall

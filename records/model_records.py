@@ -12,9 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "model.sim.model_full" / "spec" / "model_full"
 CORNERS = ("typical", "slow_cold", "fast_hot")
 RECORDS = {
-    "model_phase_noise.csv": ("phase_noise.csv", ["code", "offset_hz", "total_dbc", "leeson_dbc", "gate_fm_dbc",
-                                                  "tail_am_fm_dbc"]),
-    "model_tuning.csv": ("model_tuning.csv", ["code", "tune_v", "f_model_ghz", "amplitude_v", "f_transistors_ghz"]),
+    "model_phase_noise.csv": ("phase_noise.csv", ["code", "tune_v", "offset_hz", "total_dbc", "leeson_dbc",
+                                                  "gate_fm_dbc", "tail_am_fm_dbc"]),
+    "model_tuning.csv": ("model_tuning.csv", ["code", "tune_v", "judged", "f_model_ghz", "amplitude_v",
+                                              "slope_mhz_per_v", "pn_1mhz_dbc", "f_transistors_ghz"]),
 }
 
 
@@ -53,6 +54,8 @@ def main():
             "# Model figures: Leeson's expression with the Rael-Abidi noise factor, solved from block simulations of",
             "# the extracted core (capacitance only), the tank half, the bias block and the buffer at each corner.",
             "# Every phase-noise value is an estimate. f_transistors_ghz is the whole-circuit transient at 0.6 V.",
+            "# judged is 1 at the tune voltages that the sign-off bench judges: 0 V, the code's slope peak and 0.6 V.",
+            "# phase_noise.csv holds each code at its worst tune voltage.",
         ]
         rows = []
         for corner in CORNERS:
@@ -65,6 +68,30 @@ def main():
             writer.writerow(["corner", *columns])
             writer.writerows(rows)
         print(f"wrote doc/records/{target}, {len(rows)} rows")
+        if source == "model_tuning.csv":
+            compare(rows)
+
+
+def compare(rows):
+    """Print, for each corner and code, whether a tune voltage outside the judged points is worse."""
+    for corner in CORNERS:
+        excess = {}
+        for code in sorted({row[1] for row in rows if row[0] == corner}, key=int):
+            chosen = [row for row in rows if row[0] == corner and row[1] == code]
+            judged = [float(row[7]) for row in chosen if row[3] == "1"]
+            others = [(float(row[7]), row[2]) for row in chosen if row[3] != "1"]
+            if not judged or not others:
+                sys.exit(f"model_records: {corner} code {code} lacks judged points or other tune voltages")
+            worst_other = max(others)
+            excess[code] = (worst_other[0] - max(judged), worst_other[1])
+        worse = {code: value for code, value in excess.items() if value[0] > 0}
+        if worse:
+            print(f"{corner}: another tune voltage is worse than the judged points at code "
+                  + ", ".join(f"{code} ({value[1]} V, {value[0]:.2f} dB)" for code, value in worse.items()))
+            continue
+        closest = max(excess.items(), key=lambda item: item[1][0])
+        print(f"{corner}: every other tune voltage lies at least {-closest[1][0]:.2f} dB below the worst judged "
+              f"point of its code (closest: code {closest[0]}, {closest[1][1]} V)")
 
 
 if __name__ == "__main__":

@@ -207,3 +207,196 @@ def test_spice_numbers():
     assert bench.spice_number("1k") == pytest.approx(1e3)
     with pytest.raises(MeasureError):
         bench.spice_number("twenty")
+
+
+def test_garbled_tune_sweep_fails(tmp_path):
+    (tmp_path / "model_sweep_code0_point1.txt").write_text((CASES / "model_sweep_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        bench.read_tune_sweep(tmp_path, 0, rlc_network(125.0, 1e-9, 0.5e-12))
+
+
+def test_missing_tune_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.read_tune_sweep(tmp_path, 0, rlc_network(125.0, 1e-9, 0.5e-12))
+
+
+def test_transfer_path_refuses_bad_output(tmp_path):
+    path = tmp_path / "model_iref_code0.txt"
+    path.write_text(" frequency mag(tail) mag(gate)\n 1e4 27.0 0.9\n 1e5 27.0 0.9\n")
+    with pytest.raises(MeasureError):
+        bench.read_path(path)
+    path.write_text(" frequency mag(tail)\n 1e4 27.0\n 1e8 0.0\n")
+    with pytest.raises(MeasureError):
+        bench.path_at(bench.read_path(path), 1e6)
+    with pytest.raises(MeasureError):
+        bench.read_path(tmp_path / "absent.txt")
+
+
+def test_step_run_without_its_waveform_fails(tmp_path):
+    path = tmp_path / "model_osc_code0.txt"
+    path.write_text(" time v(x1.tankp)\n 0 0.1\n 1e-12 0.2\n")
+    with pytest.raises(MeasureError):
+        bench.read_step_run(path)
+
+
+# Tuning slope, worst point and the frequency-modulation terms
+
+SWEEP = np.round(np.arange(25) * 0.05, 2)
+
+
+def test_slope_peak_of_either_sign():
+    # tanh steepest at 0.35 V; the central difference over 0.1 V gives 30 MHz (tanh(0.25) - tanh(-0.25)) / 0.1 V
+    rising = 2.5e9 + 30e6 * np.tanh((SWEEP - 0.35) / 0.2)
+    expected = 30e6 * 2 * math.tanh(0.25) / 0.1
+    assert model.slope_peak(SWEEP, rising) == (pytest.approx(0.35), pytest.approx(expected, rel=1e-9))
+    assert model.slope_peak(SWEEP, 5e9 - rising) == (pytest.approx(0.35), pytest.approx(-expected, rel=1e-9))
+
+
+def test_slope_peak_at_an_end_of_the_range():
+    tune, slope = model.slope_peak(SWEEP, 2.5e9 + 40e6 * SWEEP ** 2)
+    assert tune == pytest.approx(1.2)
+    assert slope == pytest.approx(96e6, rel=1e-9)
+
+
+def test_slope_peak_refuses_bad_sweeps():
+    with pytest.raises(model.ModelError):
+        model.slope_peak([0.0, 0.05], [2.5e9, 2.51e9])
+    with pytest.raises(model.ModelError):
+        model.slope_peak(SWEEP, np.full(SWEEP.size - 1, 2.5e9))
+    with pytest.raises(model.ModelError):
+        model.slope_peak(SWEEP[::-1], np.linspace(2.5e9, 2.6e9, SWEEP.size))
+    garbled = np.linspace(2.5e9, 2.6e9, SWEEP.size)
+    garbled[7] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.slope_peak(SWEEP, garbled)
+
+
+def test_worst_point_in_either_order():
+    # fast_hot, code 0, before the judged points covered the slope peak
+    estimates = {(0, 0.0): -114.12, (0, 0.2): -113.72, (0, 0.35): -113.28, (0, 0.6): -114.82, (1, 0.35): -113.5}
+    forward = bench.worst_point(estimates)
+    backward = bench.worst_point(dict(reversed(list(estimates.items()))))
+    assert forward == backward == ((0, 0.35), -113.28)
+
+
+def test_worst_point_refuses_missing_estimates():
+    with pytest.raises(MeasureError):
+        bench.worst_point({})
+    with pytest.raises(MeasureError):
+        bench.worst_point({(0, 0.35): float("nan"), (0, 0.6): -114.8})
+
+
+def test_fm_terms_square_the_slopes():
+    # gate: 2 (87.5 MHz/V)^2 1e-16 V^2/Hz / (2 (1 MHz)^2) = 7.65625e-13
+    # tail: (1.34 MHz/mA)^2 1e-22 A^2/Hz / (2 (1 MHz)^2) = 8.978e-14
+    positive = bench.fm_terms(1e6, 175e6, 1e-16, 1.34e9, 1e-22)
+    negative = bench.fm_terms(1e6, -175e6, 1e-16, -1.34e9, 1e-22)
+    assert positive == pytest.approx((7.65625e-13, 8.978e-14), rel=1e-9)
+    assert negative == pytest.approx(positive, rel=1e-12)
+
+
+def report_inputs():
+    solution = {"tune": 0.35, "frequency": 2.6e9, "amplitude": 0.45, "slope": -175e6}
+    noise = {"current": 3.1e-3, "resistance": 125.0, "q": 7.2, "pair_gm": 14e-3, "pair_gamma": 1.3,
+             "tail_gm": 12e-3, "tail_gamma": 0.8, "factor": 6.0,
+             "parts": {"tank": 2.0, "pair": 2.8, "tail": 1.2},
+             "terms": {"leeson": [2e-12], "gate_fm": [5e-13], "tail_am_fm": [1e-14]}, "total": [2.51e-12]}
+    return solution, noise
+
+
+def test_report_keeps_the_signs():
+    solution, noise = report_inputs()
+    text = "\n".join(bench.point_lines(0, solution, noise, -1.34e9))
+    assert "tuning slope -175.0 MHz/V" in text
+    assert "df/dI -1.340 MHz/mA" in text
+    solution["slope"] = 175e6
+    text = "\n".join(bench.point_lines(0, solution, noise, 1.34e9))
+    assert "tuning slope +175.0 MHz/V" in text
+    assert "df/dI +1.340 MHz/mA" in text
+
+
+def test_iref_density_costs_one_decibel():
+    phase_noise = 4e-12
+    allowed = model.density_allowed(1e6, -1.34e9, 27.0, phase_noise)
+    added = model.frequency_modulation(1e6, -1.34e9 * 27.0, allowed)
+    assert model.dbc(phase_noise + added) - model.dbc(phase_noise) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_current_limited_amplitude_known_answer():
+    # (4 / pi) 3.165 mA 123.9 ohm
+    assert model.current_limited_amplitude(3.165e-3, 123.9) == pytest.approx(0.499293, rel=1e-5)
+    with pytest.raises(model.ModelError):
+        model.current_limited_amplitude(0.0, 123.9)
+
+
+# Frequency sensitivity to a tail current step
+
+STEP = dict(current=100e-6, up=25e-9, down=31e-9, settle=3e-9, window=3e-9, baseline=10e-9)
+
+
+def stepped_wave(sensitivity, curvature=0.0, drift=-4e12, stop=37e-9):
+    """A sinusoid whose frequency drifts and follows a current of 0, +100 uA from 25 ns and -100 uA
+    from 31 ns, with f = 2.4 GHz + drift t + sensitivity I + curvature I^2."""
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    current = np.where(time < STEP["up"], 0.0, np.where(time < STEP["down"], STEP["current"], -STEP["current"]))
+    frequency = 2.4e9 + drift * time + sensitivity * current + curvature * current ** 2
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    return time, np.sin(phase - 0.3)
+
+
+@pytest.mark.parametrize("sensitivity", [1.4e9, -0.95e9])
+def test_step_sensitivity_of_a_known_step(sensitivity):
+    # The curvature of 3.75 MHz/mA^2 is the size seen at fast_hot, and the central difference removes it
+    time, value = stepped_wave(sensitivity, curvature=-3.75e15)
+    found, rise, fall = model.step_sensitivity(time, value, **STEP)
+    assert found == pytest.approx(sensitivity, rel=0.005)
+    assert rise == pytest.approx(sensitivity * 100e-6 - 3.75e15 * 1e-8, rel=0.01)
+    assert fall == pytest.approx(-sensitivity * 100e-6 - 3.75e15 * 1e-8, rel=0.01)
+
+
+def test_step_sensitivity_refuses_a_short_run():
+    time, value = stepped_wave(1.4e9, stop=33e-9)
+    with pytest.raises(model.ModelError):
+        model.step_sensitivity(time, value, **STEP)
+
+
+def test_step_sensitivity_refuses_steps_out_of_order():
+    time, value = stepped_wave(1.4e9)
+    with pytest.raises(model.ModelError):
+        model.step_sensitivity(time, value, **dict(STEP, down=27e-9))
+
+
+def test_fundamental_refuses_a_window_of_part_samples():
+    # 2 ps does not divide the 416.7 ps period of 2.4 GHz
+    time = np.arange(0.0, 8 / FREQUENCY, 2e-12)
+    with pytest.raises(model.ModelError, match="whole number"):
+        model.fundamental(time, np.sin(2 * math.pi * FREQUENCY * time), FREQUENCY, 4)
+
+
+# Choice of the judged peak
+
+def test_scan_stays_inside_the_tune_range():
+    assert bench.scan_tunes(0.4) == (0.25, 0.3, 0.35, 0.4, 0.45)
+    assert bench.scan_tunes(0.05) == (0.0, 0.05, 0.1, 0.15, 0.2)
+    assert bench.scan_tunes(1.2) == (1.0, 1.05, 1.1, 1.15, 1.2)
+
+
+def test_expected_worst_follows_the_slope_and_the_loss():
+    # A slope peaking at 0.35 V; with a flat Leeson term the estimate peaks there too, and a Leeson
+    # term that rises toward 0 V moves the estimate's peak lower
+    tunes = (0.25, 0.3, 0.35, 0.4, 0.45)
+    frequencies = 2.5e9 + 30e6 * np.tanh((np.array(tunes) - 0.35) / 0.2)
+    flat = {0.0: {"leeson_db": -117.0, "gate_density": 1e-16}, 0.6: {"leeson_db": -117.0, "gate_density": 1e-16}}
+    worst, peak, slope = bench.expected_worst(tunes, frequencies, flat)
+    assert peak == pytest.approx(0.35, abs=0.006)
+    assert worst == pytest.approx(0.35, abs=0.006)
+    assert slope == pytest.approx(150e6, rel=0.03)
+    rising = {**flat, 0.0: {"leeson_db": -115.5, "gate_density": 1e-16}}
+    assert bench.expected_worst(tunes, frequencies, rising)[0] < worst - 0.01
+
+
+def test_slope_peak_between_sweep_points():
+    tunes = np.round(np.arange(13) * 0.1, 1)
+    tune, slope = model.slope_peak(tunes, 2.5e9 + 30e6 * np.tanh((tunes - 0.37) / 0.2))
+    assert tune == pytest.approx(0.37, abs=0.01)
+    assert bench.scan_tunes(tune) == (0.2, 0.25, 0.3, 0.35, 0.4)
