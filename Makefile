@@ -36,35 +36,37 @@ sim: tank layout
 pytest: tank layout
 	$(PYTHON) -m pytest -v tests
 
-# Run every configuration and end with each verdict
+# Run every configuration at once and end with each verdict
+# The drawn core's checks are mostly single-threaded, so they run beside the whole circuit's
+# benches instead of after them.
 signoff: tank layout
-	@mkdir -p build
-	@status=0; rm -f build/verdicts.txt; \
+	@mkdir -p build/signoff-logs
+	@status=0; rm -f build/verdicts.txt; pids=""; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-run.log; \
-	  code=$${PIPESTATUS[0]}; \
-	  echo "$$config: $$(tail -n 1 build/signoff-run.log)" >> build/verdicts.txt; \
-	  [ $$code -eq 0 ] || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, log in build/signoff-logs/$$name.log"; \
+	  signoff run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  echo "$$config: $$(tail -n 1 build/signoff-logs/$$name.log)" >> build/verdicts.txt; \
 	done; \
 	echo "== pending"; cat signoff/pending; \
 	echo "== verdicts"; cat build/verdicts.txt; \
 	exit $$status
 
 # Run the shortest benches at every corner crossing
+CROSSINGS_CORNERS ?= ss_cold_cap_bcs,ff_hot_cap_wcs,ff_hot_low_supply,ss_cold_high_supply,tt_cap_wcs,tt_cap_bcs,ss_cold_cap_typ,ff_hot_cap_typ
 crossings: tank layout
 	@mkdir -p build/crossings
 	@failed=""; \
 	for bench in $(or $(CROSSINGS_BENCHES),tuning startup buffer headroom); do \
-	  for corner in $(or $(CROSSINGS_CORNERS),ss_cold_cap_bcs ff_hot_cap_wcs ff_hot_low_supply ss_cold_high_supply tt_cap_wcs tt_cap_bcs ss_cold_cap_typ ff_hot_cap_typ); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
-	      | tee build/crossings/$$bench.$$corner.log; \
-	    code=$${PIPESTATUS[0]}; \
-	    rm -rf build/crossings/$$bench.$$corner; \
-	    cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
-	    [ $$code -eq 0 ] || failed="$$failed $$bench/$$corner"; \
-	  done; \
+	  echo "== $$bench at $(CROSSINGS_CORNERS)"; \
+	  signoff sim records/crossings.toml $$bench --corner $(CROSSINGS_CORNERS) --samples 0 -j 4 \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi; \
 	echo "== every crossing ran"

@@ -31,10 +31,10 @@ frequency rises with vtune.
 Tank inductance drifts over the ladder's band
 ---------------------------------------------
 
-The R-L ladder matches R(f) within 1.6% from 1 to 8 GHz, but its inductance drifts by up to 7.95%
-over the same span. A passive ladder whose resistance rises with frequency must shed
+The R-L ladder matches R(f) within 1.53% from 1 to 8 GHz, but its inductance drifts by up to
+7.62% over the same span. A passive ladder whose resistance rises with frequency must shed
 inductance as it does, so the two cannot both hold over three octaves. The fit holds L within
-0.8% over 2.2 to 2.7 GHz, where the oscillator runs. The known-answer test for the full band is
+0.68% over 2.2 to 2.7 GHz, where the oscillator runs. The known-answer test for the full band is
 kept as a listed miss.
 
 Bench output files were not numbered
@@ -49,8 +49,8 @@ Committed tank netlist did not match a fresh build
 The first full sign-off run failed its rebuilt check. The committed tank half differed from a
 fresh `make tank` in the fifth significant digit of every ladder element, because it had been
 written by an earlier state of the generator. The netlist was regenerated with `make tank`,
-and requirements.txt pins numpy at 2.4.6 so that the least-squares fit rebuilds to the same
-digits.
+and requirements.txt pinned numpy at 2.4.6. That did not hold on another machine (see the note
+on the tank's rebuild below).
 
 Device-voltage goal saw no figure
 ---------------------------------
@@ -299,3 +299,79 @@ term fell by 2.8 dB, but the extra load on the tank cost Leeson's term 0.2 dB. T
 small to carry the stretch once the core is drawn, and the change would move the drawn core, so
 the design keeps 13 kohm. A larger step needs a tank of higher Q or a tail whose noise near
 twice the oscillation frequency is filtered, and neither was attempted.
+
+Tank netlist differed on another processor
+------------------------------------------
+
+A clean clone on a machine whose processor takes other OpenBLAS and numpy kernels wrote lmain
+as 6.240972e-10 where the committed netlist held 6.240968e-10, so the rebuilt check failed and
+the sign-off ended at FAIL there. The ladder fit stopped an iterative reweighting of a
+least-squares solve after a fixed count and kept its best step, so a last-bit difference in the
+linear algebra moved the 6th and 7th digits. The fit is now a minimax linear program solved by
+scipy's HiGHS, whose optimum is unique, and the netlist holds 5 significant digits. The raw
+values agree to the last bit under the Sandybridge, Nehalem and Haswell kernels, and with
+numpy's optional processor features off only two tc1 values move, in the 15th digit. The
+generator stops when a value lies within 1e-9 of a rounding boundary rather than write digits
+that a processor could flip.
+
+Tank peak over the device limit at cold and high supply
+-------------------------------------------------------
+
+With the coil at its corner temperature, ss at -40 C and 1.32 V gave device_voltage 1.633 V,
+because the cold coil's Q of 9.17 and the high supply's tail current (3.34 mA at the operating
+point) swing the tank nodes to 1.628 V above vss at the band top. One mirrored current serves
+every corner, so the cut reaches every point. The headroom bench at slow_cold and 1.32 V
+(signoff sim, extracted core, tank with its tc1) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias diode (2 fingers)
+     - Tail at typical, operating point (mA)
+     - vmax at ss, -40 C, 1.32 V (V)
+   * - 4.0 um
+     - 3.15
+     - 1.633
+   * - 4.7 um
+     - 2.70
+     - 1.584
+   * - 4.8 um
+     - 2.64
+     - 1.578
+   * - 5.0 um
+     - 2.54
+     - 1.566
+
+The diode is now 4.8 um, so the tail runs at 2.64 mA at typical, 2.66 mA at slow_cold and
+2.63 mA at fast_hot (operating points with the tank nodes held at vdd), 22 mV under the limit
+at its worst point. The buffer tail's fingers were widened to the diode's 2.4 um, so it keeps
+its 1:16.
+
+Weakest point lost swing at fast_hot after the tail cut
+-------------------------------------------------------
+
+At fast_hot, code 7 and tune 0 the pair's transconductance only just exceeds the hot tank's
+loss, so the amplitude there is set by the pair's gain rather than by the current. Cutting the
+tail by 16% cut that point's amplitude by 35 to 43%: the 20 ns tuning points at ff, 85 C and
+1.08 V read 0.265 V with the 4 um diode and 0.152 V with the 4.8 um one, against 0.454 and 0.365 V
+at ss, -40 C and 1.32 V. The buffer swing at ff, 85 C and 1.08 V fell to 376.5 mVpp, under the
+400 mVpp row. The buffer loads were raised from 250 to 300 ohm (rsil 85 um long), which gave
+427.2 mVpp there and 476.1 mVpp at fast_hot (signoff sim, extracted core). The model puts the
+phase-noise cost of the cut at this point in the phase-noise record.
+
+A tail current that rises with temperature would lift this point without raising the cold one.
+A rppd shunt across the bias diode was tried for that on operating points, and it moves the
+wrong way: at 100 uA the diode runs above its zero-temperature-coefficient point, its gate
+voltage rises from 0.584 V at -40 C to 0.622 V at 85 C (tt), so the shunt takes more current
+when hot. With a 3.6 um diode and a 19.8 kohm shunt the tail ran at 2.72 mA at ss, -40 C,
+1.32 V and 2.45 mA at ff, 85 C, 1.32 V, against 2.79 and 2.63 mA without it. It was not used.
+
+Tail current above its documented value
+---------------------------------------
+
+The operating point gave a tail current of 3.15 mA at typical where the documents stated 2.7
+mA for a 1:27 mirror. The diode's 2 um fingers carry less current per um at a given gate
+voltage than the tail's 9 um fingers, and the diode's drain sits higher than the tail's. The
+diode now has 2.4 um fingers, matched to the buffer tail's, and the core's ratio is the measured
+one. The tail's 9 um fingers were kept, because a tail of 2.4 um fingers needs 45 of them, which
+adds 33 extracted devices to every whole-circuit run and a new drawing of the tail.

@@ -272,3 +272,118 @@ Runs named here are listed with their figures in the README and in the design fa
      - vref and the tune voltages of the band top and bottom are set once in the bench harness,
        and every band-end bench takes them from there.
      - The startup, buffer and headroom benches.
+
+Review of the landed specification
+----------------------------------
+
+A later review ran the sign-off on a clean clone on a second machine, read the netlists,
+benches and model, and probed the model and the headroom bench outside the corners. Its cases
+are X1 to X9. The plan's later steps were then read by a separate review for the cases Y1 to Y5,
+which concern work that has not been built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - On a processor that takes other OpenBLAS and numpy kernels, the tank generator wrote other
+       6th and 7th digits, so the rebuilt check failed.
+     - high
+     - The ladder and its temperature coefficients are fitted as minimax linear programs solved
+       by scipy's HiGHS, and the netlist holds 5 significant digits. The generator refuses a
+       value within 1e-9 of a rounding boundary.
+     - test_rebuild_matches_committed_netlist, which builds the tank under every OpenBLAS kernel
+       the processor runs and with numpy's optional features off, and the rebuilt check of
+       sign-off.
+   * - X2
+     - The tank half had no temperature coefficient, so the corners simulated the coil of 27 C.
+     - high
+     - Every ladder resistor carries a tc1 fitted so that the ladder follows the metal's 3.53e-3
+       per kelvin on R0 and half of it on the skin-effect part. The substrate resistance carries
+       an assumed 7.33e-3 per kelvin. The half's Q at 2.44 GHz is 9.17, 8.00 and 7.10 at -40,
+       27 and 85 C.
+     - The known-answer tests of the heated resistance and the ladder at three temperatures, and
+       the ngspice AC runs of the generated half at -40 and 85 C in tests/test_tank.py. Every row
+       is run with the heated coil.
+   * - X3
+     - At ss, -40 C and 1.32 V the tank nodes reached 1.633 V with the cold coil.
+     - high
+     - The tail current was cut to 2.64 mA at typical (bias diode 4.8 um), and device_voltage is
+       judged at 1.08 and 1.32 V at every corner. The crossing ss_cold_high_supply runs every
+       block's shortest bench.
+     - The device_voltage row with its supply ends, and make crossings.
+   * - X4
+     - Phase noise was judged only at tune 0.6 V, while the tuning slope peaks near 0.35 V.
+     - high
+     - The model judges every code at 0 V, 0.6 V and its own slope peak, found from a
+       small-signal sweep of the tune voltage, and the row takes the worst. The model record
+       solves every tune voltage from 0 to 1.2 V.
+     - The phase_noise row, the worst-point tests in tests/test_model.py and make model-records.
+   * - X5
+     - The tail's AM-to-FM term took the amplitude as proportional to the tail current, and read
+       3 to 14 times the measured sensitivity.
+     - medium
+     - The frequency's sensitivity to the tail current is measured on the whole circuit by a
+       current step inside the model's own transients, with its sign.
+     - The current-step tests in tests/test_model.py and the sensitivity that the model bench
+       prints for every code.
+   * - X6
+     - The 20 ns tuning points read up to 0.78 MHz low where the oscillation settles slowest.
+     - low
+     - Every kicked point is read over a settled window and refused when its two half windows
+       differ by more than the stated amount.
+     - The settle tests in tests/test_measure.py.
+   * - X7
+     - The tail carried 3.17 mA where the documents stated 2.7 mA, because the diode's 2 um
+       fingers mirror more current per um into the tail's 9 um fingers.
+     - low
+     - The ratio is set from the measured current. The diode's fingers (2.4 um) now match the
+       buffer tail's, and the core tail keeps its 9 um fingers, so the core's ratio is the
+       measured one, 2.64 mA at typical. The documents state the measured current at each
+       corner.
+     - The supply current of the osc bench and the tail current that the model bench prints.
+   * - X8
+     - The varactor gate crosses its capacitance minimum at the top of the tune range, so codes
+       0 to 3 reverse above 1.15 V at fast_hot.
+     - medium
+     - not built yet
+     - The pending item tuning_reversal_fast_hot and make curves.
+   * - X9
+     - The reference current's noise had no requirement.
+     - low
+     - The model computes the iref noise density that costs 1 dB at the worst point, beside the
+       vref figure, and the datasheet states both.
+     - The figures iref_noise_pa_rthz and vref_noise_nv_rthz of the model bench.
+   * - Y1
+     - Listing an assembly as the drawn cell would void the rows that name hutloc_core.
+     - high
+     - not built yet
+     - not built yet
+   * - Y2
+     - Worst-point phase noise would grow the model bench past CI's budget.
+     - high
+     - The model bench runs driven grids only where the worst can lie, and stays near 5 minutes
+       of one core a corner.
+     - The model bench's time and CI's wall time in the README.
+   * - Y3
+     - Faults moved into layout scripts stop being circuit faults, and the model fault sits on an
+       edge.
+     - high
+     - not built yet for the drawn bias and buffer. The mirror-diode search is rerun after every
+       change of the core's current.
+     - The mirror-diode search in the design failure notes.
+   * - Y4
+     - -116 dBc/Hz at the worst point lies past this topology's floor at 3 mA.
+     - medium
+     - not built yet
+     - not built yet
+   * - Y5
+     - The varactor's window comes before the noise budget, and vref alone leaves about 40 mV.
+     - medium
+     - not built yet
+     - not built yet
