@@ -9,7 +9,7 @@ count as closed the shortest bench of each block is run once at these crossings,
 What was run
 ------------
 
-The configuration ``records/crossings.toml`` is of kind models and holds the seven crossings
+The configuration ``records/crossings.toml`` is of kind models and holds the eight crossings
 below in place of the specification's corners. It repeats the cells, the tuning, startup,
 buffer and headroom benches and their rows from the sign-off configuration, with the drawn core
 extracted as in sign-off (capacitance only) and the tank halves, bias block and buffer as
@@ -41,6 +41,11 @@ Fri 25 Dec 2026 between 11:46 and 12:09 UTC.
      - 1.08
      - 85
      - bcs
+   * - ss_cold_high_supply
+     - ss
+     - 1.32
+     - -40
+     - wcs
    * - tt_cap_wcs
      - tt
      - 1.20
@@ -62,12 +67,14 @@ Fri 25 Dec 2026 between 11:46 and 12:09 UTC.
      - 85
      - typ
 
-You can repeat the run with ``make crossings``. It runs the 28 simulations one after another,
-writes each one's output to ``build/crossings/BENCH.CROSSING.log`` with its run folder beside
-it, and ends non-zero if any simulation failed once all of them have run. Split the runs by
-bench if you run them in parallel, for example ``make crossings CROSSINGS_BENCHES=tuning``,
-because two runs of one bench share a run folder. The figures below came from four such
-slices, one a bench, which took 23 minutes of wall time side by side.
+You can repeat the run with ``make crossings``. For each bench it runs the eight crossings four
+at a time into ``build/crossings/BENCH/`` with its log beside it, and ends non-zero if any run
+failed once every bench has run. The figures below come from ``make crossings`` on Sat 26 Dec
+2026 between 00:08 and 00:50 UTC, on the netlists of commit 191d3f2 (tail of 2.64 mA, the coil
+at each crossing's temperature) with the tuning deck of commit 193fb78. That deck refused the
+tuning point of code 4 at 1.2 V at ff_hot_cap_typ as unsettled, so the tuning figures of
+ff_hot_cap_typ come from ``signoff sim records/crossings.toml tuning --corner ff_hot_cap_typ``
+with the deck of commit 789ac8e, which reruns such a point for longer.
 
 Results
 -------
@@ -76,7 +83,7 @@ Each line was judged on the specification's rows for these figures (tuning_low, 
 tuning_overlap, startup, buffer_swing, tail_headroom and device_voltage). The design also keeps
 its own band margins at two crossings: the bottom of the band at or below 2.34 GHz at
 ss_cold_cap_bcs and the top at or above 2.54 GHz at ff_hot_cap_wcs. amplitude_min_v is the
-smallest differential peak of the tuning bench's sixteen band-end runs.
+smallest differential peak of the tuning bench's sixteen band-end points.
 
 .. list-table::
    :header-rows: 1
@@ -92,88 +99,97 @@ smallest differential peak of the tuning bench's sixteen band-end runs.
      - vmax_v
      - Failed
    * - ss_cold_cap_bcs
-     - 2.3349
-     - 2.7673
-     - 48.05
-     - 0.4103
-     - 39.48
-     - 511.6
-     - 80.16
-     - 1.448
+     - 2.3424
+     - 2.7749
+     - 48.36
+     - 0.3854
+     - 40.4
+     - 591.3
+     - 94.83
+     - 1.436
      - none
    * - ff_hot_cap_wcs
-     - 2.1309
-     - 2.5442
-     - 38.78
-     - 0.2886
-     - 52.01
-     - 760.4
-     - 336.3
-     - 1.557
-     - none
+     - 2.1261
+     - 2.5391
+     - 39.80
+     - 0.1616
+     - no start
+     - 349.2
+     - 362.0
+     - 1.482
+     - startup, buffer_swing
    * - ff_hot_low_supply
-     - 2.3238
-     - 2.7524
-     - 48.17
-     - 0.3300
-     - 47.62
-     - 632.3
-     - 116.7
-     - 1.418
+     - 2.3177
+     - 2.7477
+     - 49.29
+     - 0.1968
+     - 91.06
+     - 427.2
+     - 141.6
+     - 1.351
+     - none
+   * - ss_cold_high_supply
+     - 2.1483
+     - 2.5632
+     - 38.29
+     - 0.3785
+     - 40.98
+     - 795.8
+     - 314.0
+     - 1.578
      - none
    * - tt_cap_wcs
-     - 2.1360
-     - 2.5498
-     - 38.69
-     - 0.3367
-     - 46.60
-     - 764.9
-     - 206.0
-     - 1.448
+     - 2.1362
+     - 2.5490
+     - 39.14
+     - 0.2794
+     - 51.29
+     - 737.8
+     - 227.0
+     - 1.402
      - none
    * - tt_cap_bcs
-     - 2.3302
-     - 2.7625
-     - 48.19
-     - 0.3831
-     - 40.73
-     - 623.1
-     - 206.8
-     - 1.467
+     - 2.3296
+     - 2.7616
+     - 48.68
+     - 0.3112
+     - 44.06
+     - 636.4
+     - 228.0
+     - 1.419
      - none
    * - ss_cold_cap_typ
-     - 2.2312
-     - 2.6538
-     - 43.16
-     - 0.3924
-     - 41.78
-     - 583.5
-     - 79.69
-     - 1.441
+     - 2.2386
+     - 2.6615
+     - 43.48
+     - 0.3699
+     - 42.83
+     - 670.1
+     - 94.33
+     - 1.429
      - none
    * - ff_hot_cap_typ
-     - 2.2214
-     - 2.6432
-     - 43.23
-     - 0.3215
-     - 49.66
-     - 725.9
-     - 336.7
-     - 1.566
+     - 2.2158
+     - 2.6382
+     - 44.39
+     - 0.1889
+     - 104.5
+     - 434.9
+     - 362.1
+     - 1.490
      - none
 
-All 28 simulations ran and every row and margin was met. The band margins hold by 5.1 MHz at
-ss_cold_cap_bcs and by 4.2 MHz at ff_hot_cap_wcs, after the fixed capacitor was trimmed for
-them on the extracted core (see the design failure notes). Of the rows, tuning_low and
-tuning_high come closest, 25.1 MHz and 24.2 MHz inside their limits at those two crossings,
-and device_voltage is 34 mV under its limit at ff_hot_cap_typ.
-
-The tuning bench reads a lower amplitude than the other benches at the same band end (0.2886 V
-against 0.3274 V at ff_hot_cap_wcs, code 7 at 0 V). Its runs last 20 ns, so the last 15 ns over
-which the amplitude is taken begin while the oscillation is still growing. The frequency reads
-a little low there for the same reason. Two kicked runs of the same point on the schematic of
-commit c4b3fff, outside signoff, gave 2.12511 GHz over the last 15 ns of 20 ns and 2.12686 GHz
-over the last 15 ns of 40 ns, 1.8 MHz apart.
+At ff_hot_cap_wcs the band bottom (code 7 at 0 V) does not start from the 1 mV seed: its
+envelope is 9.35 mV at the end of the 120 ns run, and its kicked runs hold only 0.116 V peak, so
+the buffer gives 349.2 mVpp. There the pair's transconductance only just covers the loss of the
+hot tank at its largest capacitance. With the 3.15 mA tail of the 4 um diode the same crossing
+started in 63.6 ns at 0.258 V, and with a 4.6 um diode it still ended at 88% of its settled
+amplitude after 120 ns, while the device limit at ss_cold_high_supply allows at most the current
+of the 4.7 um diode (see the design failure notes). Both misses are listed in
+``signoff/pending``. Every other crossing met every row. The band margins hold at 2.3424 GHz
+(2.34 GHz wanted) at ss_cold_cap_bcs, 2.4 MHz short, and at 2.5391 GHz (2.54 GHz wanted) at
+ff_hot_cap_wcs, 0.9 MHz short, both inside the rows' limits by more than 17 MHz. device_voltage
+is highest at ss_cold_high_supply, 22 mV under its limit.
 
 Start-up from a 10 mV seed
 --------------------------

@@ -4,7 +4,7 @@ Hutloc datasheet
 Hutloc is a 2.4 GHz LC VCO hard block on IHP SG13G2 for a low-power radio transceiver. An
 NMOS cross-coupled pair with an NMOS tail drives a centre-tapped tank, fed at its tap from vdd.
 A three-bit cap_cmim bank selects one of eight sub-bands, and an AC-coupled PMOS varactor pair
-tunes within each. A bias mirror with enable and an RC noise filter sets the 2.7 mA tail from a
+tunes within each. A bias mirror with enable and an RC noise filter sets the tail, 2.64 mA at typical, from a
 100 uA reference, and a CML buffer, AC-coupled from the tank, drives a divider input of 25 fF
 per side. The core (pair, tail, bank and varactors) is drawn. The spiral is not drawn: each
 tank half is a lumped model generated from the reference paper's formulas.
@@ -74,6 +74,9 @@ Operating conditions
      - 1.2 V, the only value simulated, fed through 1 kohm
    * - vtune
      - 0 to 1.2 V (0 to 1.15 V at fast_hot for a tuning slope that never reverses)
+   * - Process and passives
+     - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
+       with res and cap wcs, where the band bottom does not start within 120 ns (see Open items)
    * - b2 to b0, en
      - 0 or vdd, static while the oscillator runs
    * - Load
@@ -303,7 +306,10 @@ The coil
 
 Each tank half is the electrical model of a 1.5-turn TopMetal2 spiral: L 0.99 nH, R(f) = R0 +
 k1 f^k2, the port capacitances C1 and C2 to a substrate resistance and C12 across the coil, with
-a Q of 8.0 at 2.44 GHz. The spiral's turn width, 36 um, lies outside the 7 to 20 um of the
+a Q of 8.0 at 2.44 GHz and 27 C. The model's resistors carry the coil's temperature coefficients
+(the metal's 3.53e-3 per kelvin on R0, half that on the skin-effect part, and an assumed
+7.33e-3 per kelvin on the substrate resistance), so the half's Q at 2.44 GHz is 9.17 at -40 C and
+7.10 at 85 C, and every corner simulates the coil at its own temperature. The spiral's turn width, 36 um, lies outside the 7 to 20 um of the
 design guide of *Easy Simulation and Design of On-Chip Inductors in Standard CMOS Processes*,
 so its inductance formula is extrapolated, and the current-sheet expressions of *Simple Accurate
 Expressions for Planar Spiral Inductances* give only 0.43 to 0.61 nH for the outline in the

@@ -375,3 +375,40 @@ voltage than the tail's 9 um fingers, and the diode's drain sits higher than the
 diode now has 2.4 um fingers, matched to the buffer tail's, and the core's ratio is the measured
 one. The tail's 9 um fingers were kept, because a tail of 2.4 um fingers needs 45 of them, which
 adds 33 extracted devices to every whole-circuit run and a new drawing of the tail.
+
+Mirror-diode slip searched again for the 2.64 mA tail
+-----------------------------------------------------
+
+The tail cut and the heated coil moved the phase-noise fault's edge, so the search was rerun on
+the new netlists (``signoff sim signoff/hutloc.toml model`` on a copy with the faulted diode,
+extracted core, worst over every code at 0 V, 0.6 V and its judged peak).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - Tail at typical, about (mA)
+     - Worst estimate at fast_hot (dBc/Hz)
+     - Other corners
+     - Caught
+   * - 4.8 um (design)
+     - 2.64
+     - -109.83, code 7 at 0 V
+     - -113.67 typical, -116.09 slow_cold
+     -
+   * - 5.2 um
+     - 2.44
+     - -107.20
+     - not run
+     - yes, by 0.8 dB
+   * - 5.6 um
+     - 2.26
+     - -102.40, code 7 at 0 V
+     - -112.30 typical, -114.98 slow_cold
+     - yes
+
+Every code solved an amplitude at every judged tune voltage and every whole-circuit transient of
+the bench passed its alive check in these runs, so neither slip stops the oscillator. The
+smallest amplitude at fast_hot with the 5.6 um diode was 0.106 V, code 7 at 0 V. The planted
+fault draws the diode 5.6 um wide, which the row catches by 5.6 dB rather than the 0.8 dB of
+the smaller slip.

@@ -27,31 +27,48 @@ The phase noise at an offset df is the sum of three terms:
        gamma g_mbias from the common-mode noise at 2 f0
    * - Gate-bias resistors
      - 2 (K/2)^2 S_g / (2 df^2)
-     - The tuning slope K at 0.6 V from driven runs at 0.55 and 0.65 V, and the noise density S_g
-       of one varactor gate from .noise
+     - The tuning slope K at the judged tune voltage from driven runs a step either side, and
+       the noise density S_g of one varactor gate from .noise
    * - Tail amplitude to frequency
      - (df0/dI)^2 S_tail / (2 df^2)
-     - The tail's common-mode noise density at df, and df0/dI from the model's frequency against
-       amplitude, taking the amplitude in proportion to the tail current
+     - The tail's common-mode noise density at df, and df0/dI measured on the whole circuit: the
+       model's own transient of each code at 0.6 V steps the tail current by +100 uA and then
+       -100 uA, and df0/dI is the frequency shift over the step, with its sign. It is taken at
+       0.6 V and used at every judged tune voltage of that code
 
 The pair's flicker noise is left out, because in a symmetric pair it shifts no zero crossing to
 first order. Mismatch of the drawn pair is not modelled.
+
+Each code is judged at three tune voltages: 0 V, 0.6 V and the tune voltage where its estimate
+should peak. A small-signal sweep of the held core from 0 to 1.2 V in 0.05 V steps gives each
+code's tuning slope and its peak. The worst estimate lies a little below that peak, because the
+driven slope peaks lower than the small-signal one and the tank's loss rises toward 0 V, so a
+short driven scan of five points around the peak places it on a 0.05 V grid. The phase_noise row
+takes the worst estimate over every code and its three judged tune voltages.
+
+The model also states the vref and iref noise densities that would raise the worst point's
+estimate by 1 dB at 1 MHz. vref reaches both varactor gates in common mode through its AC path,
+and iref reaches the tail current through the mirror, whose RC filter removes it near twice the
+oscillation frequency, so only its low-frequency part moves the frequency through df0/dI.
 
 What was run
 ------------
 
 ``make model-records`` runs ``signoff sim records/model.toml model_full`` at the three
 sign-off corners. That bench is the CI model bench with the driven runs extended to every tune
-voltage from 0 to 1.2 V in 0.1 V steps, two codes at a time. ``records/model_records.py``
-then collects ``doc/records/phase_noise.csv`` (every code, 31 offsets from 10 kHz to 10 MHz) and
-``doc/records/model_tuning.csv`` (the model's amplitude and frequency at every tune voltage).
-The run of 2026-12-25 used commit 91a9f21, with the core drawn and extracted (capacitance only)
-and the tank half, the bias block and the buffer as schematic. It took 20 minutes of wall time
-and 100 minutes of CPU time. Every code at every corner and tune voltage gave a solution, and
-the worst phase noise at 1 MHz, -114.82 dBc/Hz at fast_hot, equals that of the CI model bench.
+voltage from 0 to 1.2 V in 0.1 V steps and each code's judged peak, two codes at a time.
+``records/model_records.py`` then collects ``doc/records/phase_noise.csv`` (each code at its worst
+tune voltage, 31 offsets from 10 kHz to 10 MHz) and ``doc/records/model_tuning.csv`` (the model's
+amplitude, frequency, slope and phase noise at every tune voltage), and prints whether any tune
+voltage of the full grid is worse than the judged ones.
 
 Results at 1 MHz
 ----------------
+
+The record below is still that of ``make model-records`` on commit 91a9f21 (2026-12-25), made
+with the earlier method at 0.6 V only, the 3.15 mA tail and the coil at 27 C. It was not rerun
+on the present netlists. The CI model bench's figures at the judged points are in the README
+and the datasheet.
 
 Phase noise in dBc/Hz, model estimates, at 0.6 V tune.
 

@@ -5,7 +5,7 @@ NMOS cross-coupled pair with an NMOS tail drives a centre-tapped tank, fed at it
 A three-bit cap_cmim bank selects one of eight sub-bands and an AC-coupled PMOS varactor pair
 tunes within it. The varactors run on their accumulation side, so frequency rises with vtune.
 A CML buffer, AC-coupled from the tank, drives a divider input of 25 fF per side. The bias
-block mirrors a 100 uA reference into the 2.7 mA tail through an RC noise filter that stays
+block mirrors a 100 uA reference into a tail of 2.64 mA (typical) through an RC noise filter that stays
 charged while the block is disabled, so most of the tail current returns within a few
 nanoseconds of the enable edge.
 
@@ -166,14 +166,14 @@ list, `signoff/pending`.
 | `make tank` | Generates the tank half into `build/tank/` |
 | `make layout` | Draws the core into `build/gds/hutloc_core.gds` and prints its LU.b and wide-line margins |
 | `make plots` | Plots the drawn core into `doc/layout.png` |
-| `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
+| `make crossings` | Runs the shortest bench of each block at the eight corner crossings, four runs at a time, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
-| `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI (about 25 minutes) |
-| `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 20 minutes) |
+| `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
+| `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 35 minutes) |
 | `make waveforms` | Records the start-up envelope and the buffer output at typical for the datasheet |
 | `make datasheet-plots` | Plots the datasheet's curves from the records in `doc/records/` |
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Python packages and runs `make test`. The two sign-off configurations run side by side, and their logs are printed once both have ended.
 
 ## Files
 
@@ -183,7 +183,7 @@ list, `signoff/pending`.
 | `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, the command benches `headroom.py` and `model.py` with their decks, and `command.py`, which runs a deck at the bench's corner |
 | `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements), `model.py` (the behavioural model: describing-function solve, Leeson and Rael-Abidi) |
 | `layout/` | `hutloc_core.py`, which draws the core with the kit's PCells, and `plot.py`, which plots it |
-| `signoff/` | `hutloc.toml` (every row, with the drawn core extracted), `hutloc_core.toml` (DRC, LVS and the tank balance of the drawn core), the locked copies `hutloc.limits.toml` and `hutloc_core.limits.toml`, and `pending` |
+| `signoff/` | `hutloc.toml` (every row, with the drawn core extracted), `hutloc_core.toml` (DRC, LVS and the tank balance of the drawn core), the locked copies `hutloc.limits.toml`, `hutloc_core.limits.toml` and `hutloc_drawn.limits.toml` (the corners of the blocks not drawn yet), and `pending` |
 | `records/` | Configurations and scripts of the runs kept outside CI: the corner crossings, the 10 mV seed, the tuning curves, the model over the full grid, the datasheet's waveforms, and `plots.py`, which draws the datasheet's curves |
 | `tests/` | pytest for the generator, the measurements, the model and the layout's rule margins, `cases/` with the model's test inputs, and `faults/`, the three planted faults |
 | `doc/` | The datasheet, the design review table, the design failure notes, the record pages (corner crossings, tuning curves, phase noise), `records/` with the records' values, and the plots |
