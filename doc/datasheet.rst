@@ -73,7 +73,7 @@ Operating conditions
    * - vref
      - 1.2 V, the only value simulated, fed through 1 kohm
    * - vtune
-     - 0 to 1.2 V (0 to 1.15 V at fast_hot for a tuning slope that never reverses)
+     - 0 to 1.2 V
    * - Process and passives
      - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
        with res and cap wcs, where the band bottom does not start within 120 ns (see Open items)
@@ -292,8 +292,9 @@ The varactors run on their accumulation side, with vref at 1.2 V on their gates 
 source, drain and well. On the inversion side, with vref near 0 V, the tuning reverses near
 both ends of the tune range, and keeping it one-way would need vref below vss. The price is a
 slope that falls about sixfold from 0.3 to 0.9 V and flattens near 1.2 V, and a vref that lies
-above vdd at 1.08 V. At fast_hot, codes 0 to 3 peak at 1.15 V and fall by up to 0.24 MHz from
-there to 1.2 V, so keep vtune at or below 1.15 V where the loop must never see a reversed slope.
+above vdd at 1.08 V. The tuning-curve record rises in every 0.05 V step at the three corners,
+by at least 0.29 MHz, but the margin of the gates to their capacitance minimum at 1.2 V has not
+been measured.
 
 vref reaches both gates in common mode, so it moves the frequency exactly as vtune does with
 the opposite sign, up to 120 MHz/V at 0.6 V (code 0, fast_hot). Its noise adds to the phase noise
@@ -335,7 +336,7 @@ These are not met, and each is listed in ``signoff/pending`` or printed by sign-
      - Best figure
    * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
      - -114.82 dBc/Hz at fast_hot, code 0 (model)
-   * - Tuning that never reverses in 0.05 V steps at fast_hot
-     - codes 0 to 3 fall by up to 0.24 MHz from 1.15 to 1.2 V
+   * - Start-up and buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
+     - the band bottom does not start within 120 ns, and the buffer gives 349.2 mVpp
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
-     - 7.95% drift against a 1% aim, 0.8% over 2.2 to 2.7 GHz
+     - 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz

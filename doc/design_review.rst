@@ -351,8 +351,9 @@ which concern work that has not been built yet.
      - The varactor gate crosses its capacitance minimum at the top of the tune range, so codes
        0 to 3 reverse above 1.15 V at fast_hot.
      - medium
-     - not built yet
-     - The pending item tuning_reversal_fast_hot and make curves.
+     - not built yet. With the 2.64 mA tail the tuning-curve record rises in every step at the
+       three corners, but the gates' margin to the minimum has not been set or measured.
+     - make curves.
    * - X9
      - The reference current's noise had no requirement.
      - low
