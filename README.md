@@ -33,77 +33,72 @@ each corner with its source, the main curves and the application notes.
 
 ## Results
 
-All figures below come from the sign-off runs of `.ci/run` on a clean clone of commit 91a9f21
-(`signoff run signoff/hutloc.toml` and `signoff run signoff/hutloc_core.toml`, 2026-12-25).
-Every transistor bench simulates the whole circuit with the drawn core extracted (capacitance
-only) and the tank halves, the bias block and the buffer as schematic. Every device that
-carries tank current (pair, bank switches, varactors) is in the kit's RF mode, one instance a
-drawn finger. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_hot (ff, 1.32 V, 85 C). Mismatch figures are the range of 8 fixed-seed samples at typical.
-The phase noise is the model's estimate: Leeson's expression with the noise factor of Rael and
-Abidi, fed by ngspice .noise of the biased core at the same corner.
+The figures below come from `signoff run signoff/hutloc.toml`, run by `.ci/run` on a clean
+clone of commit e152c39 with an empty HOME (Sat 26 Dec 2026). Every transistor bench simulates
+the whole circuit with the drawn core extracted (capacitance only) and the tank halves, the bias
+block and the buffer as schematic. Every device that carries tank current (pair, bank switches,
+varactors) is in the kit's RF mode, one instance a drawn finger, and the tank halves carry the
+coil's temperature coefficients, so each corner simulates the coil at its own temperature. The
+corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V,
+85 C), and the device limit is judged at both supply ends of each. Mismatch figures are the range
+of 8 fixed-seed samples at typical. The phase noise is the model's estimate: Leeson's expression
+with the noise factor of Rael and Abidi, fed by ngspice .noise of the biased core at the same
+corner, judged at every code's 0 V, 0.6 V and predicted worst tune voltage.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.46155 | 2.3712 | 2.56245 | osc, transistors |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.85 | 4.81 | 4.89 | osc, transistors |
-| Lowest frequency (GHz) | at most 2.36 | 2.2268 | 2.1402 | 2.3244 | tuning, transistors |
-| Highest frequency (GHz) | at least 2.52 | 2.6497 | 2.5535 | 2.7549 | tuning, transistors |
-| Smallest adjacent-code overlap (%) | at least 20 | 43.4 | 38.3 | 47.8 | tuning, transistors |
-| Tuning, 8 mismatch samples | as above | low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62% | | | tuning, transistors |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.46117 | 2.37882 | 2.5568 | osc, transistors |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.339 | 4.289 | 4.387 | osc, transistors |
+| Lowest frequency (GHz) | at most 2.36 | 2.22648 | 2.14776 | 2.31823 | tuning, transistors |
+| Highest frequency (GHz) | at least 2.52 | 2.64879 | 2.56107 | 2.75032 | tuning, transistors |
+| Smallest adjacent-code overlap (%) | at least 20 | 43.9 | 38.62 | 49.05 | tuning, transistors |
+| Tuning, 8 mismatch samples | as above | low 2.22614 to 2.22663 GHz, high 2.64843 to 2.64901 GHz, overlap 43.7 to 44.1% | | | tuning, transistors |
 | One-way tune span in 0.1 V steps, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7, transistors |
-| Start-up t90 (ns) | at most 200 | 43.7 | 44.1 | 45.9 | startup, transistors |
-| Start-up t90, 8 mismatch samples (ns) | at most 200 | 43.5 to 44.0 | | | startup, transistors |
-| Tail headroom (mV) | at least 0 | 206.3 | 79.3 | 337.1 | headroom, transistors |
-| Largest voltage across two nets (V) | at most 1.6 | 1.457 | 1.435 | 1.576 | headroom, transistors |
-| Buffer swing, worst band end (mVpp) | at least 400 | 699 | 652 | 669 | buffer, transistors |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.1 | | | pushing, transistors |
-| Phase noise at 1 MHz, worst code (dBc/Hz) | at most -108 | -115.94 | -117.20 | -114.82 | model, an estimate |
-| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -115.94 | -117.20 | -114.82, missed | model, an estimate |
-| Model frequency error, worst code (%) | at most 1 | 0.086 | 0.089 | 0.095 | model against transistors |
-| Tank balance, codes 0 and 7 (%) | at most 1 | 0.012 | 0.011 | 0.013 | balance, extracted core alone |
+| Start-up t90 (ns) | at most 200 | 47.88 | 45.18 | 81.02 | startup, transistors |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 47.67 to 48.49 | | | startup, transistors |
+| Tail headroom (mV) | at least 0 | 227.5 | 93.92 | 362.4 | headroom, transistors |
+| Largest voltage across two nets at 1.08 V / 1.32 V (V) | at most 1.6 | 1.384 / 1.534 | 1.423 / 1.578 | 1.351 / 1.498 | headroom, transistors |
+| Buffer swing, worst band end (mVpp) | at least 400 | 696.3 | 743.1 | 476.1 | buffer, transistors |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.587 | | | pushing, transistors |
+| Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.67 (code 0, 0.3 V) | -116.09 (code 0, 0.3 V) | -109.83 (code 7, 0 V) | model, an estimate |
+| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.67, missed | -116.09 | -109.83, missed | model, an estimate |
+| Model frequency error, worst code (%) | at most 1 | 0.0341 | 0.0312 | 0.037 | model against transistors |
 
-The supply current is judged at 1.2 V and 27 C with each corner's process. The tank balance
-is the row of `signoff/hutloc_core.toml`, an AC run of the extracted core alone. The same run
-passed the kit's DRC decks and LVS, caught the planted layout fault in LVS, and extracted
-608 fF of wiring capacitance against the 650 fF goal. The hutloc run caught both planted
-circuit faults: buffer loads with a tenth of their squares failed buffer_swing, and a mirror
-diode drawn 7.2 um wide (1:15 instead of 1:27) failed phase_noise.
+The tail runs at 2.64 mA at typical (2.66 mA at slow_cold and 2.63 mA at fast_hot, operating
+points of the bias block and core with the tank nodes held at vdd, outside CI). That is the
+current that keeps the tank nodes under the device limit at ss, -40 C and 1.32 V, where the cold
+coil swings hardest. The supply current with the buffer and bias is 4.34 mA at typical. At the
+worst phase-noise point (fast_hot, code 7, 0 V) the model gives a noise factor of 6.86 (tank
+2.00, pair 4.04, tail 0.81), a loaded Q of 6.07 and an amplitude of 0.212 V, with the gate-bias
+and tail FM terms near -129 dBc/Hz. The vref noise density that costs 1 dB at each corner's
+worst point is 9.33, 7.14 and 51.3 nV/rtHz, and the iref noise density 18.0, 15.4 and 26.4
+pA/rtHz (typical, slow_cold, fast_hot).
 
-Both configurations ended at SIGNOFF PASS in that CI run: hutloc with every row met except the
-phase-noise stretch, which is printed and gates nothing, and hutloc_core with DRC, LVS, the
-balance row, the wiring goal and its fault. `signoff run signoff/hutloc.toml --release` on the
-same clone ended at SIGNOFF PASS in 1475 s, with the same figures, both circuit faults caught
-and the missed stretch printed as a note. The disabled bench, which gives the datasheet's
-current with en low, has no row, so sign-off does not run it, and its figures come from
-`signoff sim signoff/hutloc.toml disabled` on the same clone. Two code changes came after 91a9f21,
-b918f60 and 0acd165, which tidy the model bench and share the records' helpers. `.ci/run` on a
-clean clone of each ended at SIGNOFF PASS for both configurations (1485 s and 1315 s), with
-every figure equal to those above.
+On this clone the spec check passed 25 of 25 rows, and hutloc_core ended at SIGNOFF PASS with
+DRC, LVS, the balance row, the wiring goal and its layout fault. The run shared the machine's 8
+cores with the tuning-curve record and other simulations, so its wall time (the rows alone took
+3778 s of the check's own clock) says little about CI on a machine of its own. The tuning benches
+take about half the CPU time they took before (span benches 903 s against 1744 s at typical, one
+run each), and the model bench takes 441 to 621 s of one core a corner, against 405 to 570 s
+before.
 
-One nanosecond of whole-circuit transient takes about 0.51 s of CPU time with the extracted
-core (the osc deck at typical, 150 ns, rerun outside CI on one thread at commit d8351cb: 76 s
-of user time). The model bench takes about 5 minutes a corner on one thread. `.ci/run` on a
-clean clone with an empty HOME took 1508 s of wall time on 8 cores, of which the rows of hutloc took 1144 s and its
-two circuit faults 330 s.
-
-Five records are kept outside CI. `make crossings` runs the tuning, startup, buffer and
-headroom benches at the corner crossings (doc/crossings.rst). `make curves` records every code's
-tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst). `make model-records`
-solves the model over every tune voltage and records its phase noise from 10 kHz to 10 MHz
-(doc/phase_noise.rst). `make waveforms` records the start-up envelope and the buffer output that
-the datasheet plots. `make seed10` compares start-up from a 10 mV seed with the 1 mV seed. The design review table
-(doc/design_review.rst) and the design failure notes (doc/design_failures.rst) record how the
-design got here, the varactor side comparison and the search for the phase-noise fault among
-them.
+Three records were rerun on these netlists. `make crossings` runs the tuning, startup, buffer and
+headroom benches at eight corner crossings (doc/crossings.rst). `make curves` records every
+code's tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst), and every code
+now rises in every step at every corner. `make model-records` was not rerun, so the phase-noise
+record and the datasheet's phase-noise and start-up plots still come from commit 91a9f21. The
+design review table (doc/design_review.rst) and the design failure notes
+(doc/design_failures.rst) record how the design got here.
 
 ## Open items
 
 | Item | Best figure |
 |---|---|
-| Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -114.82 dBc/Hz at fast_hot, code 0 (model) |
-| Tuning that never reverses in 0.05 V steps at fast_hot (project item in `signoff/pending`) | codes 0 to 3 fall by up to 0.24 MHz from 1.15 to 1.2 V |
-| The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.95% drift against a 1% aim, 0.8% over 2.2 to 2.7 GHz |
+| Start-up at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | the band bottom does not start from the 1 mV seed within 120 ns |
+| Buffer swing at the same crossing (project item in `signoff/pending`) | 349.2 mVpp against 400 |
+| Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.83 dBc/Hz at fast_hot, code 7, 0 V (model) |
+| The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
+| The phase-noise record and its plot on the present netlists | not rerun |
 
 ## Layout
 
