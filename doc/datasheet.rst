@@ -85,14 +85,15 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure comes from the sign-off runs of ``.ci/run`` on commit 91a9f21
-(``signoff run signoff/hutloc.toml`` and ``signoff run signoff/hutloc_core.toml``). Transistor
-figures simulate the whole circuit with the drawn core extracted (capacitance only) and the
-tank halves, the bias block and the buffer as schematic. Model figures come from the behavioural
-model, whose inputs are block simulations of the same netlists at the same corner. The corners
-are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff,
-1.32 V, 85 C, res and cap bcs). Mismatch figures are the range over 8 fixed-seed samples at
-typical.
+Every figure comes from ``signoff run signoff/hutloc.toml``, run by ``.ci/run`` on a clean clone
+of commit e152c39, unless its source says otherwise. Transistor figures simulate the whole circuit
+with the drawn core extracted (capacitance only) and the tank halves, the bias block and the
+buffer as schematic, with the coil at each corner's temperature. Model figures come from the
+behavioural model, whose inputs are block simulations of the same netlists at the same corner.
+The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
+fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Mismatch figures are the range over 8 fixed-seed
+samples at typical. The en-low current and the tank balance of the earlier datasheet were not
+rerun on these netlists and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -105,50 +106,43 @@ typical.
      - Source
    * - Frequency at code 3, 0.6 V (GHz)
      - 2.36 to 2.52 typical, 2.2 to 2.7
-     - 2.46155
-     - 2.3712
-     - 2.56245
-     - transistors, extracted core
-   * - Differential swing at code 3, 0.6 V (Vpp)
-     -
-     - 0.920
-     - 0.929
-     - 0.914
+     - 2.46117
+     - 2.37882
+     - 2.5568
      - transistors, extracted core
    * - Supply current, en high (mA)
      - at most 9 at 1.2 V, 27 C
-     - 4.85
-     - 4.81
-     - 4.89
+     - 4.339
+     - 4.289
+     - 4.387
      - transistors, extracted core, each corner's process at 1.2 V and 27 C
-   * - Supply current, en low, reference included (uA)
+   * - Tail current (mA)
      -
-     - 100.7
-     - 100.4
-     - 103.6
-     - transistors, extracted core, ``signoff sim signoff/hutloc.toml disabled`` on the same
-       commit (no row)
+     - 2.64
+     - 2.66
+     - 2.63
+     - operating point of the bias block and core, tank nodes at vdd, ngspice run outside CI
    * - Lowest frequency, code 7 at 0 V (GHz)
      - at most 2.36
-     - 2.2268
-     - 2.1402
-     - 2.3244
+     - 2.22648
+     - 2.14776
+     - 2.31823
      - transistors, extracted core
    * - Highest frequency, code 0 at 1.2 V (GHz)
      - at least 2.52
-     - 2.6497
-     - 2.5535
-     - 2.7549
+     - 2.64879
+     - 2.56107
+     - 2.75032
      - transistors, extracted core
    * - Smallest overlap of adjacent codes (%)
      - at least 20
-     - 43.4
-     - 38.3
-     - 47.8
+     - 43.9
+     - 38.62
+     - 49.05
      - transistors, extracted core
    * - Tuning under mismatch
      - as above
-     - low 2.2265 to 2.2269 GHz, high 2.6493 to 2.6500 GHz, overlap 43.18 to 43.62%
+     - low 2.22614 to 2.22663 GHz, high 2.64843 to 2.64901 GHz, overlap 43.7 to 44.1%
      -
      -
      - transistors, extracted core
@@ -160,69 +154,69 @@ typical.
      - transistors, extracted core
    * - Start-up, 90% of final amplitude from the enable edge (ns)
      - at most 200
-     - 43.7
-     - 44.1
-     - 45.9
+     - 47.88
+     - 45.18
+     - 81.02
      - transistors, extracted core, 1 mV seed
    * - Start-up under mismatch (ns)
      - at most 200
-     - 43.5 to 44.0
+     - 47.67 to 48.49
      -
      -
      - transistors, extracted core
    * - Tail headroom (mV)
      - at least 0
-     - 206.3
-     - 79.3
-     - 337.1
+     - 227.5
+     - 93.92
+     - 362.4
      - transistors, extracted core
-   * - Largest voltage across two nets (V)
+   * - Largest voltage across two nets at 1.08 V and 1.32 V (V)
      - at most 1.6
-     - 1.457
-     - 1.435
-     - 1.576
+     - 1.384, 1.534
+     - 1.423, 1.578
+     - 1.351, 1.498
      - transistors, extracted core
    * - Buffer swing into 25 fF, worst band end (mVpp)
      - at least 400
-     - 699
-     - 652
-     - 669
+     - 696.3
+     - 743.1
+     - 476.1
      - transistors, extracted core
    * - Pushing at code 3, 0.6 V (MHz/V)
      - at most 30, typical
-     - 5.1
+     - 5.587
      -
      -
      - transistors, extracted core
-   * - Tank balance, codes 0 and 7 (%)
-     - at most 1
-     - 0.012
-     - 0.011
-     - 0.013
-     - AC run of the extracted core alone
-   * - Phase noise at 1 MHz, worst code at 0.6 V (dBc/Hz)
+   * - Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz)
      - at most -108 (stretch -115)
-     - -115.94 (code 1)
-     - -117.20 (code 1)
-     - -114.82 (code 0)
+     - -113.67 (code 0, 0.3 V)
+     - -116.09 (code 0, 0.3 V)
+     - -109.83 (code 7, 0 V)
      - model, an estimate
    * - Model frequency error, worst code at 0.6 V (%)
      - at most 1
-     - 0.086
-     - 0.089
-     - 0.095
+     - 0.0341
+     - 0.0312
+     - 0.037
      - model against transistors
-   * - Largest tuning slope at 0.6 V, code 0 (MHz/V)
+   * - Largest tuning slope at the judged points (MHz/V)
      -
-     - 95.5
-     - 70.6
-     - 119.6
+     - 166.0
+     - 166.2
+     - 159.4
      - model
-   * - vref noise that costs 1 dB at 1 MHz, worst code (nV/rtHz)
+   * - vref noise that costs 1 dB at 1 MHz at the worst point (nV/rtHz)
      -
-     - 12.2
-     - 13.4
-     - 11.2
+     - 9.33
+     - 7.14
+     - 51.3
+     - model
+   * - iref noise that costs 1 dB at 1 MHz at the worst point (pA/rtHz)
+     -
+     - 18.0
+     - 15.4
+     - 26.4
      - model
 
 Curves
@@ -247,12 +241,12 @@ Phase noise
 .. image:: plot_phase_noise.png
 
 The curve is the model's estimate at the worst corner, from the model record (``make
-model-records``). It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
+model-records``) of commit 91a9f21, which was not rerun on the present netlists. It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
 Processes of Phase Noise in Differential LC Oscillators*), whose device noise densities come
 from ngspice .noise on the biased core with its tank nodes held at their bias, plus two
 frequency-modulation terms stated apart: the thermal noise of the varactor gate-bias resistors
-through the tuning slope, and the tail's low-frequency noise, which moves the amplitude and,
-through the amplitude's pull on the tank capacitance, the frequency. The pair's own flicker
+through the tuning slope, and the tail's low-frequency noise through the frequency's
+sensitivity to the tail current, measured on the whole circuit by a current step. The pair's own flicker
 noise is left out, because in a symmetric pair it shifts no zero crossing to first order. ngspice
 has no periodic noise analysis, so no figure here is a simulated phase noise.
 
@@ -297,10 +291,13 @@ by at least 0.29 MHz, but the margin of the gates to their capacitance minimum a
 been measured.
 
 vref reaches both gates in common mode, so it moves the frequency exactly as vtune does with
-the opposite sign, up to 120 MHz/V at 0.6 V (code 0, fast_hot). Its noise adds to the phase noise
+the opposite sign, up to 166 MHz/V near 0.3 V (code 0). Its noise adds to the phase noise
 one to one with that of vtune. The model states the vref noise density that would raise the
-phase noise at 1 MHz by 1 dB, at least 11 nV/rtHz over every code and corner. Keep vref's noise
-below about 10 nV/rtHz at 1 MHz, and filter it as you would the tune line.
+worst point's phase noise at 1 MHz by 1 dB, 7.14 nV/rtHz at slow_cold (code 0, 0.3 V), and the
+iref noise density that would do the same, 15.4 pA/rtHz there. Keep vref's noise below about
+7 nV/rtHz and iref's below about 15 pA/rtHz at 1 MHz, and filter vref as you would the tune
+line. The bias filter removes iref's noise near twice the oscillation frequency, so only its
+low-frequency part matters.
 
 The coil
 ~~~~~~~~
@@ -320,7 +317,7 @@ simulation, never to the header's outline.
 Enable
 ~~~~~~
 
-With en low the tail and the buffer are off, and vdd draws 100.7 uA at typical, of which 100 uA
+With en low the tail and the buffer are off, and vdd drew 100.7 uA at typical on commit 91a9f21, of which 100 uA
 is the reference current, which keeps flowing to hold the bias filter charged. Stop iref too if
 you need the block to draw nothing.
 
