@@ -412,3 +412,24 @@ the bench passed its alive check in these runs, so neither slip stops the oscill
 smallest amplitude at fast_hot with the 5.6 um diode was 0.106 V, code 7 at 0 V. The planted
 fault draws the diode 5.6 um wide, which the row catches by 5.6 dB rather than the 0.8 dB of
 the smaller slip.
+
+Tuning points read before they settled
+--------------------------------------
+
+The 20 ns kicked tuning runs read up to 0.78 MHz low where the oscillation settles slowest
+(fast_hot, code 7 at 0 V, against the same point carried on to 60 ns). Every tuning, span and
+curve point is now read over its last 4 ns and refused when the two halves of that window differ
+by more than 0.1 MHz or 0.3% of the amplitude. The kick of each point is sized from the amplitude
+that the previous point settled to, so a point runs 9.2 ns instead of 20 ns. With the 2.64 mA
+tail the high codes at 0 V still crept at fast_hot and were refused, so a point whose rectified
+level moves by more than 0.15% between the halves now reruns 12 ns longer before it is written.
+A tune staircase in one transient was measured and not used: a 0.1 V step of vtune moves the
+varactor gates about 21 mV through their coupling, which relaxes over about 41 ns, so the
+frequency creeps by about 1.4 MHz after each step.
+
+Two effects remain that the halves cannot see. The varactor gates and the tail's bias filter
+recover over 30 to 40 ns after a fresh start, so a point read 5 to 9 ns after its kick stands up to
+0.1 MHz above its settled frequency at the band ends and 0.4 MHz at mid-tune. The kit's integration
+with the 5 ps maximum step reads about 1 MHz low at fast_hot, code 7 at 0 V, against a 2.5 ps
+step, and a 10 ps step reads 3 MHz lower still, so the step was kept. Both are far inside the
+band-end rows' margins of 17 MHz or more and were left as they are.
