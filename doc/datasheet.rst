@@ -257,9 +257,10 @@ Start-up
 
 The envelope of the differential tank voltage after the enable edge, from a 1 mV seed at
 typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so most of the tail
-current is present within a few nanoseconds and the amplitude reaches 80% of its final value
-about 19 ns after the edge. The rest follows the filter as it recovers from the charge shared
-with the tail gate at the edge, which sets the t90 of 44 ns.
+current is present within a few nanoseconds and the amplitude first reaches 80% of its final
+value about 23 ns after the edge and 90% about 40 ns after it (``make waveforms`` on commit
+ddfc594). The rest follows the filter as it recovers from the charge shared with the tail gate
+at the edge. The startup row takes the later of the two band ends, 47.88 ns at typical.
 
 Buffer output
 ~~~~~~~~~~~~~

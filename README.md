@@ -85,8 +85,9 @@ before.
 Three records were rerun on these netlists. `make crossings` runs the tuning, startup, buffer and
 headroom benches at eight corner crossings (doc/crossings.rst). `make curves` records every
 code's tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst), and every code
-now rises in every step at every corner. `make model-records` was not rerun, so the phase-noise
-record and the datasheet's phase-noise and start-up plots still come from commit 91a9f21. The
+now rises in every step at every corner. `make waveforms` records the start-up envelope and the
+buffer output that the datasheet plots. `make model-records` was not rerun, so the phase-noise
+record and the datasheet's phase-noise plot still come from commit 91a9f21. The
 design review table (doc/design_review.rst) and the design failure notes
 (doc/design_failures.rst) record how the design got here.
 
