@@ -74,10 +74,13 @@ and tail FM terms near -129 dBc/Hz. The vref noise density that costs 1 dB at ea
 worst point is 9.33, 7.14 and 51.3 nV/rtHz, and the iref noise density 18.0, 15.4 and 26.4
 pA/rtHz (typical, slow_cold, fast_hot).
 
-On this clone the spec check passed 25 of 25 rows, and hutloc_core ended at SIGNOFF PASS with
-DRC, LVS, the balance row, the wiring goal and its layout fault. The run shared the machine's 8
-cores with the tuning-curve record and other simulations, so its wall time (the rows alone took
-3778 s of the check's own clock) says little about CI on a machine of its own. The tuning benches
+On this clone `.ci/run` ended with exit 0 and both configurations at SIGNOFF PASS. hutloc passed
+25 of 25 rows, and both circuit faults were caught: buffer loads with a tenth of their squares
+gave 67.2 to 89.1 mVpp, and the mirror diode drawn 5.6 um wide gave -102.40 dBc/Hz at fast_hot.
+hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. The run
+shared the machine's 8 cores with the tuning-curve record, the corner crossings and the fault
+search, so its wall time of 4315 s (3778 s for the rows, 506 s for the faults) does not show
+what CI takes on a machine of its own, and no run of this commit has shown CI within 30 minutes. The tuning benches
 take about half the CPU time they took before (span benches 903 s against 1744 s at typical, one
 run each), and the model bench takes 441 to 621 s of one core a corner, against 405 to 570 s
 before.
