@@ -335,8 +335,8 @@ which concern work that has not been built yet.
    * - X6
      - The 20 ns tuning points read up to 0.78 MHz low where the oscillation settles slowest.
      - low
-     - Every kicked point is read over a settled window and refused when its two half windows
-       differ by more than the stated amount.
+     - Every tuning, span and curve point is read over a settled window and refused when its two
+       half windows differ by more than the stated amount.
      - The settle tests in tests/test_measure.py.
    * - X7
      - The tail carried 3.17 mA where the documents stated 2.7 mA, because the diode's 2 um
@@ -368,8 +368,9 @@ which concern work that has not been built yet.
    * - Y2
      - Worst-point phase noise would grow the model bench past CI's budget.
      - high
-     - The model bench runs driven grids only where the worst can lie, and stays near 5 minutes
-       of one core a corner.
+     - The model bench runs driven grids only where the worst can lie. It took 441 to 621 s of one
+       core a corner on a shared machine, 9 to 12% more than before the change, so it is not yet
+       back near 5 minutes.
      - The model bench's time and CI's wall time in the README.
    * - Y3
      - Faults moved into layout scripts stop being circuit faults, and the model fault sits on an
