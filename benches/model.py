@@ -524,14 +524,7 @@ def describing_function_sensitivity(solution, current):
 
 def worst_point(estimates):
     """(code, tune) of the highest phase noise, and its value; ties go to the lowest code and tune."""
-    if not estimates:
-        raise measure.MeasureError("no phase-noise estimates to choose the worst from")
-    for key, value in estimates.items():
-        if value is None or not math.isfinite(value):
-            raise measure.MeasureError(f"the phase noise of code {key[0]} at {key[1]:g} V is missing or not finite")
-    ordered = sorted(estimates)
-    key = max(ordered, key=lambda name: estimates[name])
-    return key, estimates[key]
+    return measure.worst(dict(sorted(estimates.items())), "max")
 
 
 def point_lines(number, solution, noise, sensitivity):
