@@ -79,6 +79,7 @@ DRIFT_WINDOW = 10e-9
 OSC_LINES = {
     "param": ".param tail_step=100u t_up=25n t_down=33n",
     "stop": "set stop_time = 41n",
+    "codes": "set codes = ( 0 1 2 3 4 5 6 7 )",
 }
 
 # Solve between these frequencies, inside the AC sweeps of model_small.sp
@@ -440,24 +441,23 @@ def solve_code(folder, header, netlist, code, full):
     return dict(sorted(solutions.items()))
 
 
-def whole_circuit(folder, header, netlist):
-    """Frequency of every code at 0.6 V on the whole circuit, and its sensitivity to the tail current."""
-    run_deck("model_osc.sp", folder, header, netlist, replace={
+def whole_circuit(folder, header, netlist, code):
+    """Frequency of one code at 0.6 V on the whole circuit, and its sensitivity to the tail current."""
+    run_folder = folder / f"code{code}" / "osc"
+    run_deck("model_osc.sp", run_folder, header, netlist, replace={
         OSC_LINES["param"]: f".param tail_step={TAIL_STEP:.6e} t_up={STEP_UP:.6e} t_down={STEP_DOWN:.6e}",
         OSC_LINES["stop"]: f"set stop_time = {OSC_STOP:.6e}",
+        OSC_LINES["codes"]: f"set codes = ( {code} )",
     })
-    frequencies, sensitivities = {}, {}
-    for code in CODES:
-        wave = read_step_run(folder / f"model_osc_code{code}.txt")
-        settled = {name: values[wave["time"] <= STEP_UP + 1e-15] for name, values in wave.items()}
-        frequencies[code] = post.kicked_frequency(f"transistors, code {code}", settled)[0] * 1e9
-        sensitivity, rise, fall = model.step_sensitivity(wave["time"], wave["vdiff"], TAIL_STEP, STEP_UP, STEP_DOWN,
-                                                         STEP_SETTLE, STEP_WINDOW, DRIFT_WINDOW)
-        sensitivities[code] = sensitivity
-        print(f"transistors, code {code}: tail current +{TAIL_STEP * 1e6:.0f} uA moves the frequency "
-              f"{rise / 1e3:+.1f} kHz, -{TAIL_STEP * 1e6:.0f} uA {fall / 1e3:+.1f} kHz, "
-              f"df/dI {sensitivity / 1e9:+.3f} MHz/mA")
-    return frequencies, sensitivities
+    wave = read_step_run(run_folder / f"model_osc_code{code}.txt")
+    settled = {name: values[wave["time"] <= STEP_UP + 1e-15] for name, values in wave.items()}
+    frequency = post.kicked_frequency(f"transistors, code {code}", settled)[0] * 1e9
+    sensitivity, rise, fall = model.step_sensitivity(wave["time"], wave["vdiff"], TAIL_STEP, STEP_UP, STEP_DOWN,
+                                                     STEP_SETTLE, STEP_WINDOW, DRIFT_WINDOW)
+    print(f"transistors, code {code}: tail current +{TAIL_STEP * 1e6:.0f} uA moves the frequency "
+          f"{rise / 1e3:+.1f} kHz, -{TAIL_STEP * 1e6:.0f} uA {fall / 1e3:+.1f} kHz, "
+          f"df/dI {sensitivity / 1e9:+.3f} MHz/mA", flush=True)
+    return frequency, sensitivity
 
 
 # Phase noise
@@ -570,11 +570,15 @@ def main():
             code = Code(folder, number, network, kt)
             return code, solve_code(folder, header, netlist, code, arguments.full)
 
-        # Codes run in separate folders, so the records may run several at once
+        # Codes run in separate folders, so several may run at once, each deck in its own ngspice
+        # The whole-circuit runs are queued first, since each is one long transient.
         with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = dict(zip(CODES, pool.map(model_code, CODES)))
-
-        transistors, sensitivities = whole_circuit(folder, header, netlist)
+            circuits = [pool.submit(whole_circuit, folder, header, netlist, number) for number in CODES]
+            solves = [pool.submit(model_code, number) for number in CODES]
+            results = dict(zip(CODES, (solve.result() for solve in solves)))
+            measured = dict(zip(CODES, (circuit.result() for circuit in circuits)))
+        transistors = {number: frequency for number, (frequency, _) in measured.items()}
+        sensitivities = {number: sensitivity for number, (_, sensitivity) in measured.items()}
         report(folder, results, transistors, sensitivities, arguments.full)
     except (measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

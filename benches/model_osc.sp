@@ -1,6 +1,7 @@
 * Hutloc model comparison deck
 
-* Every code at 0.6 V on the whole circuit, each from its own operating point with a kick
+* Codes at 0.6 V on the whole circuit, each from its own operating point with a kick. The model
+* bench runs one code a deck, so the codes may run side by side.
 .param en_start=1 t_enable=1n seed_charge=100f
 .include benches/harness.inc
 .param code=0 tune=0.6
@@ -16,7 +17,8 @@ save x1.tankp x1.tankn
 set wr_singlescale
 set wr_vecnames
 set stop_time = 41n
-foreach code 0 1 2 3 4 5 6 7
+set codes = ( 0 1 2 3 4 5 6 7 )
+foreach code $codes
   alterparam code=$code
   reset
   tran 1p $stop_time 0 5p

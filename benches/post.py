@@ -27,7 +27,7 @@ TUNING_WINDOW = 4e-9
 
 BAND_ENDS = ("top", "bottom")
 # Tune points as the span decks name their files
-SPAN_TUNES = "0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2".split()
+SPAN_TUNES = "0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2".split()
 
 
 def run_folder():

@@ -21,7 +21,7 @@ CODES = range(8)
 
 # Tune points as the curve decks name their files
 TUNES = ("0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 "
-         "1.0 1.05 1.1 1.15 1.2").split()
+         "1 1.05 1.1 1.15 1.2").split()
 STEP_V = 0.05
 SLOPE_POINTS_V = (0.3, 0.6, 0.9)
 
