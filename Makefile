@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10 curves model-records waveforms datasheet-plots
+.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10 curves model-records waveforms datasheet-plots varactor-window
 
 all: tank layout
 
@@ -85,6 +85,12 @@ curves: tank layout
 	status=$${PIPESTATUS[0]}; \
 	$(PYTHON) records/curves.py collect build/curves doc/records/tuning_curves.csv || status=1; \
 	exit $$status
+
+# Record the varactor's window: its C-V minimum and the gate swing at both bounds of vref
+varactor-window: tank layout
+	@mkdir -p build
+	@signoff sim records/varactor.toml window --corner typical,fast_hot,ss_cold_high_supply --samples 0 -j 3 \
+	  --out build/varactor-window 2>&1 | tee build/varactor-window.log; exit $${PIPESTATUS[0]}
 
 # Solve the model over every tune voltage at each corner, with its phase noise from 10 kHz to 10 MHz
 model-records: tank layout

@@ -2,11 +2,12 @@
 
 * Bias the tail from a 100 uA diode like the bias block's
 iref 0 ref 100u
-xdiode ref ref 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xdiode ref ref 0 0 sg13_lv_nmos w=4.8u l=1u ng=2
 
-* Tune at mid-range with the varactor gates at 1.2 V
+* Tune at mid-range with the varactor gates at the benches' vref
+.include benches/vref.inc
 vtune vtune 0 0.6
-vref vref 0 1.2
+vref vref 0 {vref_set}
 vsup vdd 0 {vdd}
 vhigh high 0 {vdd}
 

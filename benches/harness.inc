@@ -3,9 +3,10 @@
 .include cells/hutloc.spice
 
 * Varactor side
-* The varactors run on their accumulation side with vref at 1.2 V, so frequency rises with vtune.
-* The band top is code 0 at tune_top and the band bottom is code 7 at tune_bottom.
-.param vref_set=1.2 tune_top=1.2 tune_bottom=0
+* The varactors run on their accumulation side with vref above the tune range, so frequency
+* rises with vtune. The band top is code 0 at tune_top and the band bottom is code 7 at tune_bottom.
+.include benches/vref.inc
+.param tune_top=1.2 tune_bottom=0
 
 * Supply
 vsup vdd 0 {vdd}

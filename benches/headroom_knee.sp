@@ -2,13 +2,14 @@
 
 * Core alone on its own bias, both tank nodes on one source swept down from above vdd
 .param code=0 tune=0
+.include benches/vref.inc
 
 vsup vdd 0 {vdd}
 iiref vdd iref 100u
 rref vdd iref 1meg
 ven en 0 {vdd}
 vvtune vtune 0 {tune}
-vvref vref 0 1.2
+vvref vref 0 {vref_set}
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0

@@ -23,7 +23,8 @@ TUNE = 0.6
 SWEEP_TUNES = tuple(round(0.1 * step, 1) for step in range(13))
 RANGE_ENDS = (0.0, 1.2)
 SLOPE_STEP = 0.05
-FULL_TUNES = tuple(round(0.1 * step, 1) for step in range(13))
+# The full solve of the records uses the sweep's own grid
+FULL_TUNES = SWEEP_TUNES
 OFFSET = 1e6
 RECORD_OFFSETS = np.logspace(4, 7, 31)
 
@@ -36,7 +37,7 @@ SCAN_CYCLES = 2
 KEPT_CYCLES = 1
 CYCLE_SAMPLES = 200
 DRIVE_LINES = {
-    "param": ".param code=3 tune=0.6 fdrive=2.45e9 amp=0.4 vref_set=1.2",
+    "param": ".param code=3 tune=0.6 fdrive=2.45e9 amp=0.4",
     "points": "set points = ( 1 )",
     "tunes": "set tunes = ( 0.6 )",
     "amplitudes": "set amplitudes = ( 0.4 )",
@@ -81,6 +82,12 @@ OSC_LINES = {
     "stop": "set stop_time = 41n",
     "codes": "set codes = ( 0 1 2 3 4 5 6 7 )",
 }
+
+# Floor of the topology at the worst point: a noiseless tail at about 3 mA, and the largest
+# differential amplitude that keeps a tank node under the kit's 1.6 V at the highest supply
+FLOOR_CURRENT = 3e-3
+DEVICE_LIMIT_V = 1.6
+HIGHEST_SUPPLY_V = 1.32
 
 # Solve between these frequencies, inside the AC sweeps of model_small.sp
 SOLVE_BAND = np.linspace(1.85e9, 2.95e9, 2201)
@@ -216,7 +223,7 @@ def drive(folder, header, netlist, code, runs):
     the admittances in the same order."""
     frequencies = [float(f"{frequency:.9e}") for _, _, frequency, _ in runs]
     run_deck("model_drive.sp", folder, header, netlist, replace={
-        DRIVE_LINES["param"]: f".param code={code} tune=0.6 fdrive=2.45e9 amp=0.4 vref_set=1.2",
+        DRIVE_LINES["param"]: f".param code={code} tune=0.6 fdrive=2.45e9 amp=0.4",
         DRIVE_LINES["points"]: "set points = " + spice_list(range(1, len(runs) + 1), "d"),
         DRIVE_LINES["tunes"]: "set tunes = " + spice_list([run[0] for run in runs], "g"),
         DRIVE_LINES["amplitudes"]: "set amplitudes = " + spice_list([run[1] for run in runs], ".4f"),
@@ -638,6 +645,12 @@ def report(folder, results, transistors, sensitivities, full):
               if tune in results[number][0].judged}
     largest = max(((key, abs(results[key[0]][1][key[1]]["slope"])) for key in judged), key=lambda item: item[1])
 
+    # Floor of this topology at the worst point's Q and tank resistance
+    resonator = noise[(worst_code, worst_tune)]
+    floor, floor_amplitude, floor_factor = model.topology_floor(
+        OFFSET, solution["frequency"], resonator["q"], code.kt, resonator["resistance"], FLOOR_CURRENT,
+        resonator["pair_gamma"], 2 * (DEVICE_LIMIT_V - HIGHEST_SUPPLY_V))
+
     write_record(folder, results, transistors, noise, estimates)
     print(f"worst phase noise at code {worst_code}, tune {worst_tune:g} V, largest error at code "
           f"{measure.worst(errors, 'max')[0]}")
@@ -647,6 +660,10 @@ def report(folder, results, transistors, sensitivities, full):
           f"at 1 MHz and {iref_at_2f0:.2g} A/A at 2f0, where its RC filter removes it; "
           f"df/dI {sensitivity / 1e9:+.3f} MHz/mA, measured at {TUNE:g} V")
     print(f"largest tuning slope at the judged points: code {largest[0][0]} at {largest[0][1]:g} V")
+    print(f"floor at code {worst_code}, {worst_tune:g} V: Leeson's term with a noiseless tail at "
+          f"{FLOOR_CURRENT * 1e3:g} mA and the pair's gamma {resonator['pair_gamma']:.2f}, at Q {resonator['q']:.2f} "
+          f"and R {resonator['resistance']:.1f} ohm, swings {floor_amplitude:.3f} V with F {floor_factor:.2f}: "
+          f"{model.dbc(floor):.2f} dBc/Hz, {worst_value - model.dbc(floor):.2f} dB under the estimate")
     if full:
         (judged_code, judged_tune), judged_value = worst_point(judged)
         others = {key: value for key, value in estimates.items() if key not in judged}
@@ -658,6 +675,7 @@ def report(folder, results, transistors, sensitivities, full):
     print(f"pn_1mhz_dbc = {worst_value:.2f}")
     print(f"pn_worst_code = {worst_code}")
     print(f"pn_worst_tune_v = {worst_tune:g}")
+    print(f"pn_floor_1mhz_dbc = {model.dbc(floor):.2f}")
     print(f"freq_error_pct = {measure.worst(errors, 'max')[1]:.4f}")
     print(f"vref_slope_mhz_per_v = {measure.worst(slopes, 'max')[1] / 1e6:.2f}")
     print(f"slope_max_mhz_per_v = {largest[1] / 1e6:.2f}")

@@ -1,7 +1,8 @@
 * Hutloc model drive deck
 
 * The biased core with a differential sinusoid of peak amplitude amp on its tank nodes
-.param code=3 tune=0.6 fdrive=2.45e9 amp=0.4 vref_set=1.2
+.include benches/vref.inc
+.param code=3 tune=0.6 fdrive=2.45e9 amp=0.4
 
 * Supply and bias reference
 vsup vdd 0 {vdd}

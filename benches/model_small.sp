@@ -1,7 +1,10 @@
 * Hutloc model small-signal deck
 
 * Tank half, buffer input, and the biased core with its tank nodes held at their bias
-.param code=0 tune=0.6 vref_set=1.2 en_on=1
+* ngspice's noise analysis runs only on its default sparse solver, whatever the header asks for
+.option sparse
+.param code=0 tune=0.6 en_on=1
+.include benches/vref.inc
 
 * Supply and bias reference
 vsup vdd 0 {vdd}

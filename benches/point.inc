@@ -2,30 +2,37 @@
 
 * Runs one point from its own operating point with a kick, and leaves its waveform in vdiff.
 * Reads stop (the planned end), charge (this kick) and previous (the last point's amplitude, 0
-* for none). Sets charge and previous for the next point.
+* for none). Sets charge and previous for the next point. Vectors that must outlive a run are made
+* before the first one, in the constant plot.
 
 alterparam seed_charge=$&charge
 delete all
 reset
 
-* Halt at the planned end, and go on 12 ns more only where the amplitude still creeps
+* Halt at the planned end, and go on in 4 ns steps, up to 12 ns more, while the amplitude creeps
 * Where the pair's gain barely covers the loss (high codes at 0 V, fast_hot), the amplitude
-* still creeps 5 ns after the kick. Each half of the last 4 ns is judged by its peaks, which a
-* 5 ps step samples within 0.07% of the true peak, so the check sees creep and not the phase of
-* the window. Its 0.15% is half of the step that post.py refuses.
+* still creeps several ns after the kick. The first and the last nanosecond of the last 4 ns,
+* the window that post.py reads, are judged by their peaks, which a 5 ps step samples within
+* 0.07% of the true peak, so the check sees creep and not the phase of the window. A rise across
+* the window moves post.py's mean halves by less than it moves the ends, so 0.2% here keeps a
+* point under the 0.3% that post.py refuses.
 let long = stop + 12n
 stop when time > $&stop
 tran 1p $&long 0 5p
-let vdiff = v(x1.tankp) - v(x1.tankn)
-let first_half = (time ge (stop - 4n)) & (time lt (stop - 2n))
-let second_half = time ge (stop - 2n)
-let level_first = (vecmax(vdiff * first_half) - vecmin(vdiff * first_half)) / 2
-let level_second = (vecmax(vdiff * second_half) - vecmin(vdiff * second_half)) / 2
-if abs(level_second - level_first) > 1.5m * level_second
-  delete all
-  resume
+let creeping = 1
+while creeping
   let vdiff = v(x1.tankp) - v(x1.tankn)
-  let stop = long
+  let window_start = (time ge (stop - 4n)) & (time lt (stop - 3n))
+  let window_end = time ge (stop - 1n)
+  let level_start = (vecmax(vdiff * window_start) - vecmin(vdiff * window_start)) / 2
+  let level_end = (vecmax(vdiff * window_end) - vecmin(vdiff * window_end)) / 2
+  let creeping = (abs(level_end - level_start) gt 2m * level_end) & (stop lt long - 1p)
+  if creeping
+    let stop = stop + 4n
+    delete all
+    stop when time > $&stop
+    resume
+  end
 end
 
 * Size the next kick

@@ -19,6 +19,10 @@ SEED_FLOOR_V = 10e-6
 # Settled window of the short kicked runs
 KICKED_WINDOW = 15e-9
 
+# Largest amplitude step between the halves of a start-up bench's settled run, as a share
+# 1% of the final value moves the start-up time by about 2 ns at typical.
+FINAL_STEP = 0.01
+
 # Kick of the tuning, span and curve decks, which start from the settled bias
 TUNING_KICK = 0.2e-9
 
@@ -58,6 +62,18 @@ def kicked_amplitude(time, vdiff, window=KICKED_WINDOW):
     return measure.check_alive(final, delivered(time, vdiff), "kicked")
 
 
+def settled_final(name, time, vdiff, window=KICKED_WINDOW, tolerance=FINAL_STEP):
+    """Final amplitude of a start-up bench's settled run, refused while it still moves."""
+    final = kicked_amplitude(time, vdiff, window)
+    middle = time[-1] - window / 2
+    first = measure.mean_amplitude(time, vdiff, time[-1] - window, middle)
+    second = measure.mean_amplitude(time, vdiff, middle, time[-1])
+    if abs(second - first) > tolerance * final:
+        raise measure.MeasureError(f"{name}: the settled run's halves differ by {(second - first) / final * 100:+.2f}%, "
+                                   f"more than {tolerance * 100:.1f}%")
+    return final
+
+
 def kicked_frequency(name, wave):
     """Frequency over the settled window of a kicked run, and its amplitude."""
     time, vdiff = wave["time"], wave["vdiff"]
@@ -94,7 +110,7 @@ def startup(folder):
     t90s, seeds, finals = {}, {}, {}
     for end in BAND_ENDS:
         settled = measure.read_wrdata(folder / f"settled_{end}.txt")
-        finals[end] = kicked_amplitude(settled["time"], settled["vdiff"])
+        finals[end] = settled_final(end, settled["time"], settled["vdiff"])
 
         wave = measure.read_wrdata(folder / f"startup_{end}.txt")
         time, vdiff, idd = wave["time"], wave["vdiff"], wave["idd"]

@@ -1,6 +1,6 @@
 * Hutloc startup body
 
-* Both band ends from the enable edge with a seed, then with the bias settled and a kick
+* Both band ends with the bias settled and a kick, then from the enable edge with a seed
 .param en_start=0 t_enable=1n
 .include benches/harness.inc
 .param band_end=0
@@ -14,6 +14,10 @@ save x1.tankp x1.tankn vsup#branch
 set wr_singlescale
 set wr_vecnames
 
+* Made before the first run, so they sit in the constant plot that every later run still sees
+let final = 0
+let stop = 0
+
 foreach end 0 1
   alterparam band_end=$end
   if $end = 0
@@ -21,17 +25,72 @@ foreach end 0 1
   else
     set name = bottom
   end
-  alterparam en_start=0
+
+  * Settled run, whose amplitude post.py takes as the final value
+  * It goes on past 25 ns in 10 ns steps, up to 65 ns, while the peaks of the first and the last
+  * 2 ns of its last 15 ns, the window that post.py reads, differ by more than 0.5%: a rise across
+  * the window moves post.py's mean halves by less than it moves the ends. At fast_hot the band
+  * bottom, where the pair barely covers the loss, still grew 8% after 25 ns.
+  alterparam en_start=1
+  delete all
   reset
+  let stop = 25n
+  stop when time > $&stop
+  tran 1p 65n 0 5p
+  let creeping = 1
+  while creeping
+    let vdiff = v(x1.tankp) - v(x1.tankn)
+    let window_start = (time ge (stop - 15n)) & (time lt (stop - 13n))
+    let window_end = time ge (stop - 2n)
+    let level_start = (vecmax(vdiff * window_start) - vecmin(vdiff * window_start)) / 2
+    let level_end = (vecmax(vdiff * window_end) - vecmin(vdiff * window_end)) / 2
+    let creeping = (abs(level_end - level_start) gt 5m * level_end) & (stop lt 64n)
+    if creeping
+      let stop = stop + 10n
+      delete all
+      stop when time > $&stop
+      resume
+    end
+  end
+  let vdiff = v(x1.tankp) - v(x1.tankn)
+  wrdata settled_{$name}.txt vdiff
+  let late = time ge (stop - 15n)
+  let final = (vecmax(vdiff * late) - vecmin(vdiff * late)) / 2
+
+  * Run from the enable edge, halting every 10 ns from 60 ns to 120 ns
+  * The run ends at the first halt where each 5 ns of its last 20 ns peaks within 5% of the
+  * settled amplitude, so the amplitude has stayed above 95% of its final value for 20 ns.
+  * What is left is the slow rise of the tail's bias filter (94% at 60 ns and 98% at 90 ns at
+  * typical), which cannot take it back under 90%. post.py reads the start-up time and the
+  * supply current from what was run, and where a run never comes within 5% (fast_hot's band
+  * bottom ends 8% above the kicked run) it runs the whole 120 ns.
+  alterparam en_start=0
+  delete all
+  reset
+  let stop = 60n
+  stop when time > $&stop
   tran 1p 120n 0 5p
+  let going = 1
+  while going
+    let vdiff = v(x1.tankp) - v(x1.tankn)
+    let settled = 1
+    foreach quarter 1 2 3 4
+      let chunk = (time ge (stop - $quarter * 5n)) & (time lt (stop - ($quarter - 1) * 5n))
+      let level = (vecmax(vdiff * chunk) - vecmin(vdiff * chunk)) / 2
+      if abs(level - final) gt 50m * final
+        let settled = 0
+      end
+    end
+    let going = (settled eq 0) & (stop lt 119n)
+    if going
+      let stop = stop + 10n
+      delete all
+      stop when time > $&stop
+      resume
+    end
+  end
   let vdiff = v(x1.tankp) - v(x1.tankn)
   let idd = -i(vsup)
   wrdata startup_{$name}.txt vdiff idd
-
-  alterparam en_start=1
-  reset
-  tran 1p 25n 0 5p
-  let vdiff = v(x1.tankp) - v(x1.tankn)
-  wrdata settled_{$name}.txt vdiff
 end
 .endc

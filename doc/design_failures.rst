@@ -433,3 +433,68 @@ recover over 30 to 40 ns after a fresh start, so a point read 5 to 9 ns after it
 with the 5 ps maximum step reads about 1 MHz low at fast_hot, code 7 at 0 V, against a 2.5 ps
 step, and a 10 ps step reads 3 MHz lower still, so the step was kept. Both are far inside the
 band-end rows' margins of 17 MHz or more and were left as they are.
+
+The creep check read the window's phase
+---------------------------------------
+
+The check that reran a creeping point compared the mean of ``|vdiff|`` over the two 2 ns halves of
+its last 4 ns. Each half holds about 4.9 cycles, so where the half cuts the last cycle moved that
+mean by up to 4% whether the amplitude crept or not, against a threshold of 0.15%. At typical 12
+of the 16 tuning points reran 12 ns from the start, and the tuning bench took 270 s of one core
+(a run of `signoff sim ... tuning --corner typical`, outside CI). Cause: a rectified mean over a
+window that is not a whole number of cycles. A first fix compared the largest peaks of the two
+halves, but the largest peak of a rising half is its last one, so it missed a rise that
+post.py's mean of every cycle's peak saw: with 7.2 ns points a point passed it and post.py then
+refused it at 0.31%. Fix: the first and the last nanosecond of the window are compared by their
+peaks, which the 5 ps step samples within 0.07% of the true peak, against 0.2%, and a point that
+still creeps is carried on in the same transient in 4 ns steps, up to 12 ns (ngspice's ``stop
+when`` and ``resume``), instead of being run again from its start. The points keep their 9.2 ns.
+At typical no point went on, and its halves stayed within 0.022 MHz and 0.127%.
+
+The start-up time's final value was read before it settled
+----------------------------------------------------------
+
+The start-up bench takes the final amplitude from a 25 ns run with the bias settled and a kick,
+and the start-up time is the last upward crossing of 90% of it. At fast_hot the band bottom
+(code 7, 0 V), where the pair barely covers the hot tank's loss, was still growing at 25 ns: the
+run from the enable edge ended 8% above that final value, so the start-up time read about 3 ns
+early (88.56 ns against 91.86 ns once the final value settled, runs of `signoff sim ... startup
+--corner fast_hot` outside CI, with vref at 1.38 V). Cause: a fixed run length where the growth is
+slowest. Fix: the settled run goes on in 10 ns steps, up to 65 ns, while the peaks of the halves
+of its last 15 ns differ by more than 0.5%, and post.py refuses a final value whose halves differ
+by more than 1%.
+
+Phase noise at fast_hot short of the stretch: the floor and three attempts
+--------------------------------------------------------------------------
+
+With vref at 1.38 V the worst point is fast_hot, code 7 at 0 V: -109.29 dBc/Hz on the extracted
+core (`signoff sim signoff/hutloc.toml model --corner fast_hot`, outside CI), against -109.83
+with vref at 1.2 V, so the varactor window costs 0.54 dB there. The model's breakdown: F 7.03
+(tank 2.00, pair 4.23, tail 0.80), loaded Q 6.01, R 91.3 ohm a side, gate-bias and tail FM
+terms near -134 and -127 dBc/Hz. The floor of this topology there, Leeson's term with a
+noiseless tail at 3 mA, the pair's own gamma of 1.39 and the current-limited swing of 0.349 V
+(under the 0.56 V that the device limit allows at 1.32 V), is -115.81 dBc/Hz with F 4.77. The
+stretch of -115 dBc/Hz therefore needs the worst point within 0.8 dB of the floor.
+
+Cause: the pair's small-signal transconductance, 12.55 mS, times the hot tank's 91.3 ohm is
+only 1.15, so the worst point swings well under its current-limited amplitude and the pair's
+share of F is 4.23 instead of about 2 gamma. The gate-bias resistors' FM term, the largest lever
+at the old worst point, is 24 dB under the estimate here, so a smaller resistor gains nothing.
+
+Three attempts, each a copy of the sign-off configuration with the core simulated from its
+schematic and the change below, judged by the model bench at fast_hot (outside CI, the copies
+are not kept). The schematic core alone gives -107.78 dBc/Hz there (code 7 at 0 V, R 88.7 ohm).
+
+1. The pair widened from four to six 20 um fingers a side: pair gm 14.11 mS, -110.53 dBc/Hz, the
+   worst point moving to code 0 at 0 V, 2.75 dB better.
+2. The tail raised to 2.97 mA (bias diode 4.25 um): -110.77 dBc/Hz, 2.99 dB better. One mirrored
+   current serves every corner, and 3.15 mA took the device limit at ss, -40 C and 1.32 V to
+   1.633 V, so only a tail that follows temperature could use it.
+3. Both: pair gm 15.32 mS, F 6.00, -112.14 dBc/Hz, 4.36 dB better, with the floor at that point
+   -114.37 dBc/Hz.
+
+The best figure, -112.14 dBc/Hz on the schematic core, misses the stretch by 2.9 dB, and none of
+the three was drawn, so the sign-off figure stays the extracted core's -109.29 dBc/Hz. What is
+left is the pair's transconductance at the hot corner: a wider pair drawn into the core with a
+tail that rises with temperature (the hot coil loses a third of its Q against -40 C) is the next
+step, and it also lifts the start-up at ff, 85 C with res and cap wcs.

@@ -201,6 +201,20 @@ def leeson(offset, frequency, q, factor, kt, tank_resistance, amplitude):
     return 4 * factor * kt * tank_resistance / amplitude ** 2 * (1 + (frequency / (2 * q * offset)) ** 2)
 
 
+def topology_floor(offset, frequency, q, kt, tank_resistance, current, pair_gamma, amplitude_limit):
+    """Leeson's term at the floor of this topology, and the amplitude and noise factor it takes.
+
+    The tail is noiseless and the pair keeps its own gamma. The differential amplitude is the
+    current-limited one, V0 = (4 / pi) I R, or amplitude_limit where the device limit allows less.
+    Then F = 2 + 8 gamma I R / (pi V0), which is 2 + 2 gamma while the current limits.
+    """
+    if min(current, tank_resistance, amplitude_limit) <= 0 or pair_gamma < 0:
+        raise ModelError("the floor needs positive current, resistance and amplitude limit")
+    amplitude = min(4 / math.pi * current * tank_resistance, amplitude_limit)
+    factor, _ = rael_abidi_factor(kt, tank_resistance, amplitude, current, pair_gamma, 0.0)
+    return leeson(offset, frequency, q, factor, kt, tank_resistance, amplitude), amplitude, factor
+
+
 def frequency_modulation(offset, slope, density):
     """Single-sideband phase noise of a voltage of density S (V^2/Hz) that moves the frequency
     by slope (Hz/V): S_f = slope^2 S, so L = S_f / (2 df^2)."""

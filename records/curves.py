@@ -25,10 +25,14 @@ TUNES = ("0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 
 STEP_V = 0.05
 SLOPE_POINTS_V = (0.3, 0.6, 0.9)
 
+# Tune range of the slope spread, largest slope over smallest, which a PLL sees as its loop gain's
+SPREAD_RANGE_V = (0.2, 1.0)
+
 SIM_COMMAND = ("signoff sim records/curves.toml curve0 curve1 curve2 curve3 curve4 curve5 curve6 curve7 "
                "--corner typical,slow_cold,fast_hot --samples 0 -j 4 --out build/curves")
 # Files whose uncommitted state would change the record
-READ_PATHS = ("cells", "benches/harness.inc", "benches/curve*", "benches/post.py",
+READ_PATHS = ("cells", "benches/harness.inc", "benches/vref.inc", "benches/point.inc", "benches/sweep.inc",
+              "benches/curve*", "benches/post.py",
               "hutloc/measure.py", "layout", "records/curves.toml", "records/curves.py")
 FIGURE_LINE = re.compile(r"^(f_ghz|amplitude_v)_(\d+)mv = (\S+)\s*$")
 COLUMNS = ("corner", "code", "tune_v", "f_ghz", "amplitude_v")
@@ -130,7 +134,8 @@ def collect(runs, out):
                      "# Whole circuit with the drawn core extracted (capacitance only) and the tank halves, "
                      "bias and buffer as schematic.\n"
                      "# Each point is a kicked transient from its own operating point, 12.2 ns for the first "
-                     "and 9.2 ns for the others, whose kicks are sized to their amplitude. Frequency and "
+                     "and 9.2 ns for the others, whose kicks are sized to their amplitude, carried on 12 ns "
+                     "where its peaks still creep. Frequency and "
                      "differential peak amplitude are taken over its last 4 ns, and a point whose halves "
                      "differ by more than the settled limits of hutloc/measure.py is refused.\n")
         table = csv.writer(stream)
@@ -160,12 +165,22 @@ def slope_mhz_per_v(tunes, freqs, at):
     return (freqs[index + 1] - freqs[index - 1]) / (tunes[index + 1] - tunes[index - 1]) * 1e3
 
 
+def slope_spread(tunes, freqs, span=SPREAD_RANGE_V):
+    """Largest over smallest central-difference slope at the points inside span."""
+    inside = [at for at in tunes if span[0] - 1e-9 <= at <= span[1] + 1e-9]
+    slopes = np.array([slope_mhz_per_v(tunes, freqs, at) for at in inside])
+    if len(slopes) < 2 or np.any(slopes <= 0):
+        raise measure.MeasureError(f"no positive slopes over {span[0]} to {span[1]} V for a spread")
+    return float(slopes.max() / slopes.min())
+
+
 def summary(path):
     curves = read_record(path)
     labels = " ".join(f"{'slope ' + format(at, '.1f'):>9}" for at in SLOPE_POINTS_V)
     for corner in dict.fromkeys(corner for corner, _ in curves):
-        print(f"\n{corner}: GHz, MHz/V, smallest step in MHz, smallest amplitude in V")
-        print(f"code  f_low    f_high   {labels}  step_min  rises  amp_min")
+        print(f"\n{corner}: GHz, MHz/V, smallest step in MHz, smallest amplitude in V, slope spread "
+              f"over {SPREAD_RANGE_V[0]:g} to {SPREAD_RANGE_V[1]:g} V")
+        print(f"code  f_low    f_high   {labels}  step_min  rises  amp_min  spread")
         for code in CODES:
             tunes, freqs, amplitudes = curves[(corner, code)]
 
@@ -175,8 +190,9 @@ def summary(path):
                 raise measure.MeasureError(f"{corner} code {code}: tune points are not {STEP_V} V apart")
             slopes = " ".join(f"{slope_mhz_per_v(tunes, freqs, at):9.1f}" for at in SLOPE_POINTS_V)
             rises = "yes" if np.all(steps > 0) else "no"
+            spread = slope_spread(tunes, freqs)
             print(f"{code:4d}  {freqs.min():.5f}  {freqs.max():.5f}  {slopes}  {steps.min():8.2f}  "
-                  f"{rises:>5}  {amplitudes.min():.3f}")
+                  f"{rises:>5}  {amplitudes.min():.3f}  {spread:6.2f}")
 
 
 def main(argv):

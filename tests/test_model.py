@@ -400,3 +400,20 @@ def test_slope_peak_between_sweep_points():
     tune, slope = model.slope_peak(tunes, 2.5e9 + 30e6 * np.tanh((tunes - 0.37) / 0.2))
     assert tune == pytest.approx(0.37, abs=0.01)
     assert bench.scan_tunes(tune) == (0.2, 0.25, 0.3, 0.35, 0.4)
+
+
+def test_floor_is_current_limited_with_f_two_plus_two_gamma():
+    # 3 mA into 100 ohm a side swings (4/pi) 0.3 V = 0.382 V, under a 0.56 V device limit
+    kt = model.thermal_energy(85.0)
+    floor, amplitude, factor = model.topology_floor(1e6, 2.5e9, 6.0, kt, 100.0, 3e-3, 1.0, 0.56)
+    assert amplitude == pytest.approx(4 / math.pi * 0.3)
+    assert factor == pytest.approx(4.0)
+    assert floor == pytest.approx(model.leeson(1e6, 2.5e9, 6.0, 4.0, kt, 100.0, amplitude))
+
+
+def test_floor_takes_the_device_limit_when_the_current_would_swing_more():
+    # 3 mA into 200 ohm would swing 0.764 V; the limit holds it at 0.56 V, and the pair term grows
+    kt = model.thermal_energy(85.0)
+    _, amplitude, factor = model.topology_floor(1e6, 2.5e9, 6.0, kt, 200.0, 3e-3, 1.0, 0.56)
+    assert amplitude == pytest.approx(0.56)
+    assert factor == pytest.approx(2 + 8 * 3e-3 * 200 / (math.pi * 0.56))
