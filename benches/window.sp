@@ -2,7 +2,8 @@
 
 * The varactor's C-V minimum at the corner, and the gate swing at the two bounds of vref's window:
 * the gate-to-well voltage at code 0 and tune 1.2 V, where the gates swing lowest against their
-* wells, and the gate voltage at codes 0 and 7 and tune 0, where they swing highest.
+* wells, and the gate voltage against vss at code 0 and tune 1.2 V, where the tank swings most,
+* and at codes 0 and 7 and tune 0, where the gate-to-well voltage is highest.
 .param en_start=1 t_enable=0.2n seed_charge=800f
 .include benches/harness.inc
 .param code=0 tune=1.2

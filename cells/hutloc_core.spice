@@ -81,7 +81,7 @@ xrvp vref gvp vss rppd w=1u l=50u b=0
 xrvn vref gvn vss rppd w=1u l=50u b=0
 
 * Varactors
-* Accumulation side, with source, drain and well on vtune and the gates on vref (1.38 V), which
+* Accumulation side, with source, drain and well on vtune and the gates on vref (1.34 V), which
 * keeps the gate-to-well voltage above the C-V minimum over the whole swing at tune 1.2 V.
 * 168 um at 0.35 um a side. The well resistance sets the Q (about 6 at the high-capacitance
 * end) and falls with length, while wider fingers raise the gate resistance.

@@ -71,7 +71,8 @@ Operating conditions
    * - iref
      - 100 uA from vdd
    * - vref
-     - 1.2 V, the only value simulated, fed through 1 kohm
+     - 1.34 V, the only value simulated, fed through 1 kohm (window 1.31 to 1.37 V, see the
+       application notes)
    * - vtune
      - 0 to 1.2 V
    * - Process and passives

@@ -498,3 +498,15 @@ the three was drawn, so the sign-off figure stays the extracted core's -109.29 d
 left is the pair's transconductance at the hot corner: a wider pair drawn into the core with a
 tail that rises with temperature (the hot coil loses a third of its Q against -40 C) is the next
 step, and it also lifts the start-up at ff, 85 C with res and cap wcs.
+
+The varactor window's upper bound was taken at the wrong tune end
+-----------------------------------------------------------------
+
+vref was first set to 1.38 V from two whole-circuit runs: the gate-to-well voltage at fast_hot,
+code 0 and tune 1.2 V, and the gate voltage at ss, -40 C and 1.32 V at tune 0, where the
+gate-to-well voltage is largest. The sign-off's device-limit row then read 1.612 V at slow_cold
+and 1.32 V (`make signoff`, outside CI), from the gates at the band top: the row judges every net
+against every other, vss included, and the gates swing most where the tank does, at code 0 and
+tune 1.2 V, 0.229 V over vref. Cause: the bound was judged on the device's own terminals only.
+Fix: `make varactor-window` judges the gate voltage at code 0 and tune 1.2 V as well, and vref
+is set to 1.34 V, in the middle of the window of 1.31 to 1.37 V that its two bounds leave.

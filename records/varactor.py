@@ -50,7 +50,7 @@ def main():
         post.figure("margin_mv", (swing_low - minimum) * 1e3)
 
         peaks = {}
-        for point in ("bottom0", "bottom7"):
+        for point in ("top", "bottom0", "bottom7"):
             wave = measure.read_wrdata(folder / f"window_{point}.txt")
             chosen = steady(wave)
             peaks[point] = max(wave["gp"][chosen].max(), wave["gn"][chosen].max())

@@ -145,7 +145,7 @@ ring and two 1 um Metal1 straps.
 | vdd, vss | supply | 1.08 to 1.32 V | Tank centre tap, buffer, bias |
 | en | CMOS input | 0 or vdd | High starts the oscillator. Low turns off the tail and the buffer, while the reference keeps the bias filter charged |
 | iref | current input | 100 uA | Reference current into the mirror diode |
-| vref | voltage input | 1.2 V | Varactor gate bias, which keeps the varactors on their accumulation side so tuning never reverses |
+| vref | voltage input | 1.34 V | Varactor gate bias, which keeps the varactors' gates on their accumulation side of the capacitance minimum over the whole swing, so tuning never reverses, and under the device limit |
 | vtune | voltage input | 0 to 1.2 V | Source, drain and n-well of both varactors |
 | b2, b1, b0 | CMOS inputs, static | 0 or vdd | Sub-band code, b2 the MSB. Code 0 is the highest band. Code 3 at 0.6 V tune is mid-band |
 | outp, outn | CML outputs | | To the divider, 25 fF per side |
@@ -168,6 +168,7 @@ list, `signoff/pending`.
 | `make crossings` | Runs the shortest bench of each block at the eight corner crossings, four runs at a time, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 | `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
+| `make varactor-window` | Records the varactor's C-V minimum and the gate swing at both bounds of vref's window (fast_hot at tune 1.2 V, ss at -40 C and 1.32 V at tune 0), and typical, outside CI |
 | `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 35 minutes) |
 | `make waveforms` | Records the start-up envelope and the buffer output at typical for the datasheet |
 | `make datasheet-plots` | Plots the datasheet's curves from the records in `doc/records/` |
