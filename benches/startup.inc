@@ -57,19 +57,18 @@ foreach end 0 1
   let late = time ge (stop - 15n)
   let final = (vecmax(vdiff * late) - vecmin(vdiff * late)) / 2
 
-  * Run from the enable edge, halting every 10 ns from 60 ns to 120 ns
+  * Run from the enable edge, halting every 10 ns from 60 ns to 200 ns, the row's limit
   * The run ends at the first halt where each 5 ns of its last 20 ns peaks within 5% of the
   * settled amplitude, so the amplitude has stayed above 95% of its final value for 20 ns.
   * What is left is the slow rise of the tail's bias filter (94% at 60 ns and 98% at 90 ns at
   * typical), which cannot take it back under 90%. post.py reads the start-up time and the
-  * supply current from what was run, and where a run never comes within 5% (fast_hot's band
-  * bottom ends 8% above the kicked run) it runs the whole 120 ns.
+  * supply current from what was run, and a run that never comes within 5% runs the whole 200 ns.
   alterparam en_start=0
   delete all
   reset
   let stop = 60n
   stop when time > $&stop
-  tran 1p 120n 0 5p
+  tran 1p 200n 0 5p
   let going = 1
   while going
     let vdiff = v(x1.tankp) - v(x1.tankn)
@@ -81,7 +80,7 @@ foreach end 0 1
         let settled = 0
       end
     end
-    let going = (settled eq 0) & (stop lt 119n)
+    let going = (settled eq 0) & (stop lt 199n)
     if going
       let stop = stop + 10n
       delete all

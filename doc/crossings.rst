@@ -69,12 +69,12 @@ Fri 25 Dec 2026 between 11:46 and 12:09 UTC.
 
 You can repeat the run with ``make crossings``. For each bench it runs the eight crossings four
 at a time into ``build/crossings/BENCH/`` with its log beside it, and ends non-zero if any run
-failed once every bench has run. The figures below come from ``make crossings`` on Sat 26 Dec
-2026 between 00:08 and 00:50 UTC, on the netlists of commit 191d3f2 (tail of 2.64 mA, the coil
-at each crossing's temperature) with the tuning deck of commit 193fb78. That deck refused the
-tuning point of code 4 at 1.2 V at ff_hot_cap_typ as unsettled, so the tuning figures of
-ff_hot_cap_typ come from ``signoff sim records/crossings.toml tuning --corner ff_hot_cap_typ``
-with the deck of commit 789ac8e, which reruns such a point for longer.
+failed once every bench has run. The figures below come from ``make crossings`` on commit e2ffd70
+(vref 1.34 V) on Sat 26 Dec 2026 between 05:13 and 05:45 UTC, beside a `make signoff` run and the
+tuning-curve record. In that run the start-up runs still ended at 120 ns, and the band bottom at
+ff_hot_cap_wcs and ff_hot_cap_typ had not settled by then. The start-up deck now runs up to the
+row's 200 ns where a start is slow, and the t90 figures of those two crossings come from
+``signoff sim records/crossings.toml startup --corner ff_hot_cap_typ,ff_hot_cap_wcs`` with it.
 
 Results
 -------
@@ -99,97 +99,99 @@ smallest differential peak of the tuning bench's sixteen band-end points.
      - vmax_v
      - Failed
    * - ss_cold_cap_bcs
-     - 2.3424
-     - 2.7749
-     - 48.36
-     - 0.3854
-     - 40.4
-     - 591.3
-     - 94.83
-     - 1.436
+     - 2.3358
+     - 2.7731
+     - 52.20
+     - 0.3781
+     - 40.51
+     - 586.4
+     - 94.69
+     - 1.575
      - none
    * - ff_hot_cap_wcs
-     - 2.1261
-     - 2.5391
-     - 39.80
-     - 0.1616
-     - no start
-     - 349.2
+     - 2.1212
+     - 2.5374
+     - 43.52
+     - 0.1507
+     - 172.4
+     - 313.7
      - 362.0
-     - 1.482
-     - startup, buffer_swing
+     - 1.486
+     - buffer_swing
    * - ff_hot_low_supply
-     - 2.3177
-     - 2.7477
-     - 49.29
-     - 0.1968
-     - 91.06
-     - 427.2
-     - 141.6
-     - 1.351
-     - none
-   * - ss_cold_high_supply
-     - 2.1483
-     - 2.5632
-     - 38.29
-     - 0.3785
-     - 40.98
-     - 795.8
-     - 314.0
-     - 1.578
-     - none
-   * - tt_cap_wcs
-     - 2.1362
-     - 2.5490
-     - 39.14
-     - 0.2794
-     - 51.29
-     - 737.8
-     - 227.0
-     - 1.402
-     - none
-   * - tt_cap_bcs
-     - 2.3296
-     - 2.7616
-     - 48.68
-     - 0.3112
-     - 44.06
-     - 636.4
-     - 228.0
-     - 1.419
-     - none
-   * - ss_cold_cap_typ
-     - 2.2386
-     - 2.6615
-     - 43.48
-     - 0.3699
-     - 42.83
-     - 670.1
-     - 94.33
-     - 1.429
-     - none
-   * - ff_hot_cap_typ
-     - 2.2158
-     - 2.6382
-     - 44.39
-     - 0.1889
-     - 104.5
-     - 434.9
-     - 362.1
+     - 2.3120
+     - 2.7457
+     - 52.34
+     - 0.1875
+     - 102.4
+     - 402.9
+     - 141.5
      - 1.490
      - none
+   * - ss_cold_high_supply
+     - 2.1427
+     - 2.5617
+     - 43.04
+     - 0.3718
+     - 41.13
+     - 789.0
+     - 313.9
+     - 1.577
+     - none
+   * - tt_cap_wcs
+     - 2.1311
+     - 2.5473
+     - 43.19
+     - 0.2737
+     - 56.12
+     - 724.2
+     - 226.9
+     - 1.522
+     - none
+   * - tt_cap_bcs
+     - 2.3235
+     - 2.7595
+     - 51.98
+     - 0.3047
+     - 44.94
+     - 627.1
+     - 227.8
+     - 1.532
+     - none
+   * - ss_cold_cap_typ
+     - 2.2326
+     - 2.6598
+     - 47.75
+     - 0.3630
+     - 42.97
+     - 664.2
+     - 94.23
+     - 1.569
+     - none
+   * - ff_hot_cap_typ
+     - 2.2105
+     - 2.6364
+     - 47.82
+     - 0.1789
+     - 121.2
+     - 403.4
+     - 362.1
+     - 1.491
+     - none
 
-At ff_hot_cap_wcs the band bottom (code 7 at 0 V) does not start from the 1 mV seed: its
-envelope is 9.35 mV at the end of the 120 ns run, and its kicked runs hold only 0.116 V peak, so
-the buffer gives 349.2 mVpp. There the pair's transconductance only just covers the loss of the
-hot tank at its largest capacitance. With the 3.15 mA tail of the 4 um diode the same crossing
-started in 63.6 ns at 0.258 V, and with a 4.6 um diode it still ended at 88% of its settled
-amplitude after 120 ns, while the device limit at ss_cold_high_supply allows at most the current
-of the 4.7 um diode (see the design failure notes). Both misses are listed in
-``signoff/pending``. Every other crossing met every row. The band margins hold at 2.3424 GHz
-(2.34 GHz wanted) at ss_cold_cap_bcs, 2.4 MHz short, and at 2.5391 GHz (2.54 GHz wanted) at
-ff_hot_cap_wcs, 0.9 MHz short, both inside the rows' limits by more than 17 MHz. device_voltage
-is highest at ss_cold_high_supply, 22 mV under its limit.
+At ff_hot_cap_wcs the band bottom (code 7 at 0 V) starts from the 1 mV seed only after 172.4 ns,
+and its kicked runs hold only 0.104 V peak, so the buffer gives 313.7 mVpp. There the pair's
+transconductance only just covers the loss of the hot tank at its largest capacitance, and vref
+at 1.34 V, which the varactor window needs, deepens the varactors' accumulation at 0 V and adds
+their loss: with vref at 1.2 V the same crossing gave 349.2 mVpp and did not start within 120 ns.
+The buffer miss is listed in ``signoff/pending``. The same weak point sets the other hot
+crossings' margins: the buffer gives 402.9 mVpp at ff_hot_low_supply and 403.4 mVpp at
+ff_hot_cap_typ, where ff_hot_cap_typ also starts only after 121.2 ns. The design failure notes
+give the floor and the attempts on the pair's transconductance that would lift all three. Every
+other crossing met every row. The design's own band margins hold at 2.3358 GHz (2.34 GHz
+wanted) at ss_cold_cap_bcs and miss at 2.5374 GHz (2.54 GHz wanted) at ff_hot_cap_wcs, 2.6 MHz
+short, inside the rows' limits by 24 and 17 MHz. device_voltage is highest at
+ss_cold_high_supply, 23 mV under its limit.
 
 Start-up from a 10 mV seed
 --------------------------
@@ -210,3 +212,9 @@ Fri 25 Dec 2026 at 12:10 UTC, on the same netlists as the crossings.
      - 43.69
 
 The larger seed moves t90 by 0.03 ns. The envelopes themselves were not compared in this run.
+
+On commit e2ffd70 (vref 1.34 V) ``make seed10`` was run again on Sat 26 Dec 2026 at 05:47 UTC,
+and the 10 mV run was refused: post.py takes a seeded run as dead below 30 times the seed it
+delivered, 303 mV for 10.1 mV, and the band bottom settles at 0.289 V at typical. The floor was
+set for the 1 mV seed of the rows, so this record has no figure on the present netlists; it is
+listed in ``signoff/pending``.

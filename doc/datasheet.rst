@@ -77,7 +77,8 @@ Operating conditions
      - 0 to 1.2 V
    * - Process and passives
      - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
-       with res and cap wcs, where the band bottom does not start within 120 ns (see Open items)
+       with res and cap wcs, where the buffer swing at the band bottom is 313.7 mVpp (see Open
+       items)
    * - b2 to b0, en
      - 0 or vdd, static while the oscillator runs
    * - Load
@@ -86,8 +87,8 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure comes from ``signoff run signoff/hutloc.toml``, run by ``.ci/run`` on a clean clone
-of commit e152c39, unless its source says otherwise. Transistor figures simulate the whole circuit
+Every figure comes from ``signoff run signoff/hutloc.toml`` in a ``make signoff`` run of commit
+e2ffd70 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole circuit
 with the drawn core extracted (capacitance only) and the tank halves, the bias block and the
 buffer as schematic, with the coil at each corner's temperature. Model figures come from the
 behavioural model, whose inputs are block simulations of the same netlists at the same corner.
@@ -107,15 +108,15 @@ rerun on these netlists and are left out.
      - Source
    * - Frequency at code 3, 0.6 V (GHz)
      - 2.36 to 2.52 typical, 2.2 to 2.7
-     - 2.46117
-     - 2.37882
-     - 2.5568
+     - 2.44621
+     - 2.36751
+     - 2.53833
      - transistors, extracted core
    * - Supply current, en high (mA)
      - at most 9 at 1.2 V, 27 C
-     - 4.339
-     - 4.289
-     - 4.387
+     - 4.338
+     - 4.288
+     - 4.386
      - transistors, extracted core, each corner's process at 1.2 V and 27 C
    * - Tail current (mA)
      -
@@ -125,25 +126,25 @@ rerun on these netlists and are left out.
      - operating point of the bias block and core, tank nodes at vdd, ngspice run outside CI
    * - Lowest frequency, code 7 at 0 V (GHz)
      - at most 2.36
-     - 2.22648
-     - 2.14776
-     - 2.31823
+     - 2.22093
+     - 2.1422
+     - 2.31252
      - transistors, extracted core
    * - Highest frequency, code 0 at 1.2 V (GHz)
      - at least 2.52
-     - 2.64879
-     - 2.56107
-     - 2.75032
+     - 2.6469
+     - 2.5596
+     - 2.74835
      - transistors, extracted core
    * - Smallest overlap of adjacent codes (%)
      - at least 20
-     - 43.9
-     - 38.62
-     - 49.05
+     - 47.59
+     - 43.31
+     - 52.09
      - transistors, extracted core
    * - Tuning under mismatch
      - as above
-     - low 2.22614 to 2.22663 GHz, high 2.64843 to 2.64901 GHz, overlap 43.7 to 44.1%
+     - low 2.22058 to 2.22108 GHz, high 2.64655 to 2.64713 GHz, overlap 47.41 to 47.77%
      -
      -
      - transistors, extracted core
@@ -155,69 +156,75 @@ rerun on these netlists and are left out.
      - transistors, extracted core
    * - Start-up, 90% of final amplitude from the enable edge (ns)
      - at most 200
-     - 47.88
-     - 45.18
-     - 81.02
+     - 50.22
+     - 45.42
+     - 90.5
      - transistors, extracted core, 1 mV seed
    * - Start-up under mismatch (ns)
      - at most 200
-     - 47.67 to 48.49
+     - 49.78 to 51.03
      -
      -
      - transistors, extracted core
    * - Tail headroom (mV)
      - at least 0
-     - 227.5
-     - 93.92
-     - 362.4
+     - 227.4
+     - 93.79
+     - 362.3
      - transistors, extracted core
    * - Largest voltage across two nets at 1.08 V and 1.32 V (V)
      - at most 1.6
-     - 1.384, 1.534
-     - 1.423, 1.578
-     - 1.351, 1.498
+     - 1.523, 1.534
+     - 1.562, 1.577
+     - 1.49, 1.498
      - transistors, extracted core
    * - Buffer swing into 25 fF, worst band end (mVpp)
      - at least 400
-     - 696.3
-     - 743.1
-     - 476.1
+     - 685.1
+     - 736.3
+     - 452.2
      - transistors, extracted core
    * - Pushing at code 3, 0.6 V (MHz/V)
      - at most 30, typical
-     - 5.587
+     - 5.636
      -
      -
      - transistors, extracted core
    * - Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz)
      - at most -108 (stretch -115)
-     - -113.67 (code 0, 0.3 V)
-     - -116.09 (code 0, 0.3 V)
-     - -109.83 (code 7, 0 V)
+     - -113.62 (code 0, 0.45 V)
+     - -116.09 (code 0, 0.4 V)
+     - -109.40 (code 7, 0 V)
      - model, an estimate
    * - Model frequency error, worst code at 0.6 V (%)
      - at most 1
-     - 0.0341
-     - 0.0312
-     - 0.037
+     - 0.0415
+     - 0.0364
+     - 0.0404
      - model against transistors
    * - Largest tuning slope at the judged points (MHz/V)
      -
-     - 166.0
-     - 166.2
-     - 159.4
+     - 168.1
+     - 165.7
+     - 172.4
+     - model
+   * - Floor of the topology at the worst point: noiseless tail, 3 mA, current-limited swing (dBc/Hz)
+     -
+     - -118.01
+     - -121.01
+     - -115.84
      - model
    * - vref noise that costs 1 dB at 1 MHz at the worst point (nV/rtHz)
      -
-     - 9.33
-     - 7.14
-     - 51.3
+     - 9.27
+     - 7.16
+     - 81.2
      - model
    * - iref noise that costs 1 dB at 1 MHz at the worst point (pA/rtHz)
      -
-     - 18.0
-     - 15.4
-     - 26.4
+     - 15.7
+     - 17.4
+     - 23.7
      - model
 
 Curves
@@ -230,9 +237,10 @@ Tuning
 
 Frequency rises with vtune in every code, because the varactors run on their accumulation side.
 The curves come from the tuning-curve record (``make curves``, 0.05 V steps, see the tuning
-curves page). The slope peaks near 0.35 V, at up to 175 MHz/V (code 0, typical), and falls
-about sixfold from 0.3 to 0.9 V, so a PLL that uses the whole range sees its loop gain change by
-that much.
+curves page, commit e2ffd70). Code 0's slope peaks near 0.5 V, at 180.2 MHz/V at typical, 174.9
+MHz/V at slow_cold (0.45 V) and 188.6 MHz/V at fast_hot (0.55 V). Over 0.2 to 1.0 V the largest
+slope is 5.5 to 5.7 times the smallest at typical, 7.1 to 7.7 times at slow_cold and 4.3 to 4.5
+times at fast_hot, so a PLL that uses that range sees its loop gain change by as much.
 
 .. image:: plot_slope.png
 
@@ -251,6 +259,15 @@ sensitivity to the tail current, measured on the whole circuit by a current step
 noise is left out, because in a symmetric pair it shifts no zero crossing to first order. ngspice
 has no periodic noise analysis, so no figure here is a simulated phase noise.
 
+The noise budget at the worst point, fast_hot, code 7 at 0 V (the model bench of the ``make
+signoff`` run of commit e2ffd70): -109.40 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz
+with F 7.00 (tank 2.00, pair 4.19, tail 0.81), a loaded Q of 6.02, R 91.5 ohm a side and an
+amplitude of 0.204 V; the gate-bias resistors add -132.8 dBc/Hz and the tail's AM-to-FM term
+-127.7 dBc/Hz. The floor of the topology there, Leeson's term with a noiseless tail at 3 mA, the
+pair's gamma of 1.39 and the current-limited swing of 0.350 V, is -115.84 dBc/Hz. The gap is the
+pair's: its transconductance times the hot tank's resistance is only 1.15 there, so the swing
+stays well under the current-limited one. The stretch of -115 dBc/Hz is missed.
+
 Start-up
 ~~~~~~~~
 
@@ -259,9 +276,9 @@ Start-up
 The envelope of the differential tank voltage after the enable edge, from a 1 mV seed at
 typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so most of the tail
 current is present within a few nanoseconds and the amplitude first reaches 80% of its final
-value about 23 ns after the edge and 90% about 40 ns after it (``make waveforms`` on commit
-ddfc594). The rest follows the filter as it recovers from the charge shared with the tail gate
-at the edge. The startup row takes the later of the two band ends, 47.88 ns at typical.
+value about 24 ns after the edge and 90% about 40 ns after it (``make waveforms`` on commit
+e2ffd70). The rest follows the filter as it recovers from the charge shared with the tail gate
+at the edge. The startup row takes the later of the two band ends, 50.22 ns at typical.
 
 Buffer output
 ~~~~~~~~~~~~~
@@ -284,13 +301,25 @@ Application notes
 Varactor side and vref
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The varactors run on their accumulation side, with vref at 1.2 V on their gates and vtune on
-source, drain and well. On the inversion side, with vref near 0 V, the tuning reverses near
-both ends of the tune range, and keeping it one-way would need vref below vss. The price is a
-slope that falls about sixfold from 0.3 to 0.9 V and flattens near 1.2 V, and a vref that lies
-above vdd at 1.08 V. The tuning-curve record rises in every 0.05 V step at the three corners,
-by at least 0.29 MHz, but the margin of the gates to their capacitance minimum at 1.2 V has not
-been measured.
+The varactors run on their accumulation side, with vref on their gates and vtune on source,
+drain and well. On the inversion side, with vref near 0 V, the tuning reverses near both ends of
+the tune range, and keeping it one-way would need vref below vss. vref has a window, which
+``make varactor-window`` records on the extracted core at vref 1.34 V:
+
+- Its lower bound keeps the gate-to-well voltage above the C-V curve's minimum over the whole
+  swing, so the tuning cannot reverse. The minimum lies at -0.16 V at typical, -0.27 V at ss and
+  -40 C, and -0.05 V at ff and 85 C (AC runs of one finger at 2.4 GHz). At fast_hot, code 0 and
+  tune 1.2 V the gates swing 0.157 V under vref against their wells, down to -0.017 V, 33 mV
+  above the minimum, so vref must exceed 1.31 V.
+- Its upper bound keeps the gates under the kit's 1.6 V against every other net. At ss, -40 C
+  and 1.32 V, code 0 and tune 1.2 V, where the tank swings most, the gates peak 0.229 V over
+  vref, at 1.569 V, so vref must stay under 1.37 V.
+
+vref is 1.34 V, the middle of that window, and above vdd by up to 0.26 V at 1.08 V. The
+coupling ratio and the varactor's size were left as drawn: vref alone leaves 31 to 33 mV to
+each bound, and a smaller gate swing would cost overlap and a redraw of the core. Within the
+window vref trades the phase noise at the band bottom, where a deeper accumulation adds the
+varactor's loss, against the tuning's margin to its minimum at the band top.
 
 vref reaches both gates in common mode, so it moves the frequency exactly as vtune does with
 the opposite sign, up to 166 MHz/V near 0.3 V (code 0). Its noise adds to the phase noise
@@ -334,8 +363,10 @@ These are not met, and each is listed in ``signoff/pending`` or printed by sign-
    * - Item
      - Best figure
    * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
-     - -114.82 dBc/Hz at fast_hot, code 0 (model)
-   * - Start-up and buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
-     - the band bottom does not start within 120 ns, and the buffer gives 349.2 mVpp
+     - -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there
+   * - Buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
+     - 313.7 mVpp, the band bottom starting only after 172.4 ns
+   * - Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim)
+     - 5.5 to 5.7 at typical, 7.1 to 7.7 at slow_cold, 4.3 to 4.5 at fast_hot
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
      - 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz

@@ -467,23 +467,27 @@ by more than 1%.
 Phase noise at fast_hot short of the stretch: the floor and three attempts
 --------------------------------------------------------------------------
 
-With vref at 1.38 V the worst point is fast_hot, code 7 at 0 V: -109.29 dBc/Hz on the extracted
-core (`signoff sim signoff/hutloc.toml model --corner fast_hot`, outside CI), against -109.83
-with vref at 1.2 V, so the varactor window costs 0.54 dB there. The model's breakdown: F 7.03
-(tank 2.00, pair 4.23, tail 0.80), loaded Q 6.01, R 91.3 ohm a side, gate-bias and tail FM
-terms near -134 and -127 dBc/Hz. The floor of this topology there, Leeson's term with a
-noiseless tail at 3 mA, the pair's own gamma of 1.39 and the current-limited swing of 0.349 V
-(under the 0.56 V that the device limit allows at 1.32 V), is -115.81 dBc/Hz with F 4.77. The
-stretch of -115 dBc/Hz therefore needs the worst point within 0.8 dB of the floor.
+With vref at 1.34 V the worst point is fast_hot, code 7 at 0 V: -109.40 dBc/Hz on the extracted
+core (the model bench of a `make signoff` run of commit e2ffd70, outside CI), against -109.83 with
+vref at 1.2 V, so the varactor window costs 0.43 dB there. The model's breakdown: F 7.00 (tank
+2.00, pair 4.19, tail 0.81), loaded Q 6.02, R 91.5 ohm a side, an amplitude of 0.204 V, and FM
+terms of -132.8 dBc/Hz from the gate-bias resistors and -127.7 dBc/Hz from the tail. The floor of
+this topology there, Leeson's term with a noiseless tail at 3 mA, the pair's own gamma of 1.39
+and the current-limited swing of 0.350 V (under the 0.56 V that the device limit allows at
+1.32 V), is -115.84 dBc/Hz with F 4.77. The stretch of -115 dBc/Hz therefore needs the worst
+point within 0.84 dB of the floor.
 
-Cause: the pair's small-signal transconductance, 12.55 mS, times the hot tank's 91.3 ohm is
+Cause: the pair's small-signal transconductance, 12.55 mS, times the hot tank's 91.5 ohm is
 only 1.15, so the worst point swings well under its current-limited amplitude and the pair's
-share of F is 4.23 instead of about 2 gamma. The gate-bias resistors' FM term, the largest lever
-at the old worst point, is 24 dB under the estimate here, so a smaller resistor gains nothing.
+share of F is 4.19 instead of about 2 gamma. The gate-bias resistors' FM term is 23 dB under
+the estimate here, so a smaller resistor gains nothing at this point, although it is within 3 dB
+of Leeson's term at the worst points of typical and slow_cold (code 0 near 0.4 V).
 
 Three attempts, each a copy of the sign-off configuration with the core simulated from its
-schematic and the change below, judged by the model bench at fast_hot (outside CI, the copies
-are not kept). The schematic core alone gives -107.78 dBc/Hz there (code 7 at 0 V, R 88.7 ohm).
+schematic and the change below, judged by the model bench at fast_hot with vref at 1.38 V, the
+value of the window's first measurement (outside CI, the copies are not kept). The schematic
+core alone gives -107.78 dBc/Hz there (code 7 at 0 V, R 88.7 ohm), and the extracted core
+-109.29 dBc/Hz.
 
 1. The pair widened from four to six 20 um fingers a side: pair gm 14.11 mS, -110.53 dBc/Hz, the
    worst point moving to code 0 at 0 V, 2.75 dB better.
@@ -494,7 +498,8 @@ are not kept). The schematic core alone gives -107.78 dBc/Hz there (code 7 at 0 
    -114.37 dBc/Hz.
 
 The best figure, -112.14 dBc/Hz on the schematic core, misses the stretch by 2.9 dB, and none of
-the three was drawn, so the sign-off figure stays the extracted core's -109.29 dBc/Hz. What is
+the three was drawn, so the sign-off figure stays the extracted core's, -109.40 dBc/Hz at
+vref 1.34 V, which a goal on the phase_noise row holds at -109 dBc/Hz. What is
 left is the pair's transconductance at the hot corner: a wider pair drawn into the core with a
 tail that rises with temperature (the hot coil loses a third of its Q against -40 C) is the next
 step, and it also lifts the start-up at ff, 85 C with res and cap wcs.

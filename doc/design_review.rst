@@ -336,8 +336,10 @@ which concern work that has not been built yet.
      - The 20 ns tuning points read up to 0.78 MHz low where the oscillation settles slowest.
      - low
      - Every tuning, span and curve point is read over a settled window and refused when its two
-       half windows differ by more than the stated amount.
-     - The settle tests in tests/test_measure.py.
+       half windows differ by more than the stated amount. A point whose window's ends still
+       differ is carried on in the same run in 4 ns steps, and a start-up bench's final value
+       is refused while its halves still differ by 1%.
+     - The settle tests in tests/test_measure.py and tests/test_post.py.
    * - X7
      - The tail carried 3.17 mA where the documents stated 2.7 mA, because the diode's 2 um
        fingers mirror more current per um into the tail's 9 um fingers.
@@ -351,9 +353,9 @@ which concern work that has not been built yet.
      - The varactor gate crosses its capacitance minimum at the top of the tune range, so codes
        0 to 3 reverse above 1.15 V at fast_hot.
      - medium
-     - not built yet. With the 2.64 mA tail the tuning-curve record rises in every step at the
-       three corners, but the gates' margin to the minimum has not been set or measured.
-     - make curves.
+     - vref is set to 1.34 V, which keeps the gate-to-well voltage 33 mV above the C-V minimum
+       over the whole swing at fast_hot and tune 1.2 V.
+     - make varactor-window (gate_to_well_margin) and make curves.
    * - X9
      - The reference current's noise had no requirement.
      - low
@@ -368,9 +370,9 @@ which concern work that has not been built yet.
    * - Y2
      - Worst-point phase noise would grow the model bench past CI's budget.
      - high
-     - The model bench runs driven grids only where the worst can lie. It took 441 to 621 s of one
-       core a corner on a shared machine, 9 to 12% more than before the change, so it is not yet
-       back near 5 minutes.
+     - The model bench runs driven grids only where the worst can lie, and runs four codes at a
+       time, so the mirror-diode fault's rerun takes a quarter of the wall time. It took 447 s
+       of CPU and 126 s of wall time at typical, so its CPU time is not yet back near 5 minutes.
      - The model bench's time and CI's wall time in the README.
    * - Y3
      - Faults moved into layout scripts stop being circuit faults, and the model fault sits on an
@@ -382,10 +384,16 @@ which concern work that has not been built yet.
    * - Y4
      - -116 dBc/Hz at the worst point lies past this topology's floor at 3 mA.
      - medium
-     - not built yet
-     - not built yet
+     - The model prints the floor at the worst point, Leeson's term with a noiseless tail, the
+       pair's own gamma and the current-limited swing at 3 mA. Three attempts and their
+       figures are in the design failure notes; the stretch stays missed, and a goal holds the
+       reached figure.
+     - The floor tests in tests/test_model.py, the model bench's pn_floor_1mhz_dbc and the goal
+       on spec.phase_noise.
    * - Y5
      - The varactor's window comes before the noise budget, and vref alone leaves about 40 mV.
      - medium
-     - not built yet
-     - not built yet
+     - The window is measured at both bounds (1.31 to 1.37 V) and vref set in its middle, 1.34 V.
+       The noise attempts were judged at vref 1.38 V, before the upper bound was measured at
+       the band top.
+     - make varactor-window.

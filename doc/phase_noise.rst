@@ -51,6 +51,17 @@ estimate by 1 dB at 1 MHz. vref reaches both varactor gates in common mode throu
 and iref reaches the tail current through the mirror, whose RC filter removes it near twice the
 oscillation frequency, so only its low-frequency part moves the frequency through df0/dI.
 
+The floor of the topology
+-------------------------
+
+The model also prints the floor of this topology at the worst point (pn_floor_1mhz_dbc): Leeson's
+term at that point's loaded Q and tank resistance R, with a noiseless tail, the pair's own gamma,
+a tail current of 3 mA and the current-limited differential swing V0 = (4/pi) I R, or the swing
+that keeps a tank node under the kit's 1.6 V at 1.32 V if that is smaller. There
+F = 2 + 8 gamma I R / (pi V0), which is 2 + 2 gamma while the current limits. The gap between the
+estimate and the floor is the part of the phase noise that the tail's noise, a swing under the
+current-limited one and the FM terms cost.
+
 What was run
 ------------
 
