@@ -67,7 +67,7 @@ What was run
 
 ``make model-records`` runs ``signoff sim records/model.toml model_full`` at the three
 sign-off corners. That bench is the CI model bench with the driven runs extended to every tune
-voltage from 0 to 1.2 V in 0.1 V steps and each code's judged peak, two codes at a time.
+voltage from 0 to 1.2 V in 0.1 V steps and each code's judged peak, four codes at a time.
 ``records/model_records.py`` then collects ``doc/records/phase_noise.csv`` (each code at its worst
 tune voltage, 31 offsets from 10 kHz to 10 MHz) and ``doc/records/model_tuning.csv`` (the model's
 amplitude, frequency, slope and phase noise at every tune voltage), and prints whether any tune

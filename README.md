@@ -87,7 +87,15 @@ tuning bench, with the same readings), points judged by the ends of their window
 in the same run only where they creep, start-up runs that end once their amplitude has stayed
 within 5% of its final value for 20 ns, and the model bench's codes run four at a time, which
 cuts the mirror-diode fault's rerun to about a quarter of its wall time (126 s against 414 s at
-typical, 447 s of CPU). CI_RESULT
+typical, 447 s of CPU). A clean clone's `.ci/run` of commit 446326d with an empty HOME on this
+8-core machine (Sat 26 Dec 2026) ended with exit 0 in 1303 s (1053 s for the rows, 228 s for
+the faults), both configurations at SIGNOFF PASS, with every figure of the table above repeated.
+hutloc passed 25 of 25 rows and both goals, and both circuit faults were caught: buffer loads
+with a tenth of their squares gave 63.57 to 87.77 mVpp, and the mirror diode drawn 5.6 um wide
+gave -100.19 dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold).
+hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. On a machine
+1.6 times slower the same run would take about 35 minutes, so CI within 30 minutes there is not
+shown.
 
 Four records were rerun on commit e2ffd70. `make crossings` runs the tuning, startup, buffer and
 headroom benches at eight corner crossings (doc/crossings.rst): every crossing meets every row
