@@ -249,8 +249,8 @@ Phase noise
 
 .. image:: plot_phase_noise.png
 
-The curve is the model's estimate at the worst corner, from the model record (``make
-model-records``) of commit 91a9f21, which was not rerun on the present netlists. It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
+The curve is the model's estimate at the worst corner and point (fast_hot, code 7 at 0 V), from
+the model record (``make model-records``) of commit ad7568a. It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
 Processes of Phase Noise in Differential LC Oscillators*), whose device noise densities come
 from ngspice .noise on the biased core with its tank nodes held at their bias, plus two
 frequency-modulation terms stated apart: the thermal noise of the varactor gate-bias resistors

@@ -76,12 +76,10 @@ voltage of the full grid is worse than the judged ones.
 Results at 1 MHz
 ----------------
 
-The record below is still that of ``make model-records`` on commit 91a9f21 (2026-12-25), made
-with the earlier method at 0.6 V only, the 3.15 mA tail and the coil at 27 C. It was not rerun
-on the present netlists. The CI model bench's figures at the judged points are in the README
-and the datasheet.
-
-Phase noise in dBc/Hz, model estimates, at 0.6 V tune.
+``make model-records`` ran on commit ad7568a (vref 1.34 V) on Sat 26 Dec 2026, solving every code
+at every tune voltage from 0 to 1.2 V in 0.1 V steps and at its judged points. The table gives each
+code's worst estimate over all of them, with its tune voltage, and the terms of that point at
+fast_hot, all in dBc/Hz and all model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -92,58 +90,60 @@ Phase noise in dBc/Hz, model estimates, at 0.6 V tune.
      - fast_hot
      - Terms at fast_hot: Leeson, gate-bias resistors, tail
    * - 0
-     - -116.11
-     - -118.01
-     - -114.82
-     - -116.52, -120.98, -125.67
+     - -113.62 (0.45 V)
+     - -116.09 (0.4 V)
+     - -109.86 (0 V)
+     - -110.01, -129.71, -125.94
    * - 1
-     - -115.94
-     - -117.20
-     - -114.94
-     - -116.63, -121.52, -124.87
+     - -113.85 (0.45 V)
+     - -116.39 (0.4 V)
+     - -109.88 (0 V)
+     - -110.02, -130.18, -126.15
    * - 2
-     - -116.24
-     - -117.20
-     - -115.18
-     - -116.70, -122.04, -125.60
+     - -114.07 (0.45 V)
+     - -116.64 (0.4 V)
+     - -109.84 (0 V)
+     - -109.97, -130.65, -126.46
    * - 3
-     - -116.52
-     - -117.58
-     - -115.39
-     - -116.79, -122.52, -126.22
+     - -114.27 (0.45 V)
+     - -116.90 (0.4 V)
+     - -109.83 (0 V)
+     - -109.95, -131.12, -126.77
    * - 4
-     - -116.75
-     - -117.89
-     - -115.56
-     - -116.82, -123.00, -126.96
+     - -114.42 (0.45 V)
+     - -117.12 (0.4 V)
+     - -109.68 (0 V)
+     - -109.79, -131.56, -127.05
    * - 5
-     - -116.97
-     - -118.19
-     - -115.73
-     - -116.89, -123.46, -127.56
+     - -114.58 (0.45 V)
+     - -117.38 (0.4 V)
+     - -109.63 (0 V)
+     - -109.72, -131.98, -127.48
    * - 6
-     - -117.16
-     - -118.45
-     - -115.87
-     - -116.93, -123.89, -128.21
+     - -114.69 (0 V)
+     - -117.61 (0.4 V)
+     - -109.50 (0 V)
+     - -109.59, -132.40, -127.57
    * - 7
-     - -117.33
-     - -118.69
-     - -116.01
-     - -116.99, -124.32, -128.76
+     - -114.78 (0 V)
+     - -117.82 (0.4 V)
+     - -109.40 (0 V)
+     - -109.48, -132.77, -127.72
 
-The limit of -108 dBc/Hz is met by 6.8 dB at the worst code and corner, and the stretch of -115
-dBc/Hz is missed by 0.18 dB at fast_hot, codes 0 and 1. The gate-bias term is largest where the
-tuning slope is (code 0 at fast_hot, 120 MHz/V). At slow_cold the tail term of codes 1 and 2
-rises to -121.7 and -121.4 dBc/Hz, because df0/dI is larger there.
+The worst point of every corner is a judged one: -113.62 dBc/Hz at typical (code 0, 0.45 V),
+-116.09 dBc/Hz at slow_cold (code 0, 0.4 V) and -109.40 dBc/Hz at fast_hot (code 7, 0 V), the
+figures of the CI model bench. Over the whole grid no other tune voltage is worse than the worst
+judged point of its code: the closest lie 0.04 dB below it at typical (code 4, 0.4 V), 0.27 dB at
+slow_cold (code 6, 0.5 V) and 0.23 dB at fast_hot (code 0, 0.1 V). The limit of -108 dBc/Hz is met
+by 1.40 dB at the worst corner, and the stretch of -115 dBc/Hz is missed at typical and fast_hot.
+The floor of the topology at each corner's worst point is -118.01, -121.01 and -115.84 dBc/Hz
+(typical, slow_cold, fast_hot); the design failure notes give the attempts to close the gap.
 
 Over offset
------------
+~~~~~~~~~~~
 
-At fast_hot, code 0, the estimate is -67.4 dBc/Hz at 10 kHz, -93.3 at 100 kHz, -114.8 at 1 MHz
-and -136.1 at 10 MHz. Leeson's term is the largest from about 15 kHz up. Below that the tail
-term, which falls 30 dB a decade with the tail's flicker noise, takes over, and that region rests
-on the kit's flicker model alone. The whole record is in ``doc/records/phase_noise.csv``, and the datasheet plots it.
-
-The model's tuning curves agree with the transistors' tuning-curve record within about 0.03%
-at the band ends (code 0 at fast_hot: 2.6433 and 2.7546 GHz against 2.6433 and 2.7552 GHz).
+At fast_hot, code 7 at 0 V, the estimate is -66.95 dBc/Hz at 10 kHz, -89.11 at 100 kHz, -109.40
+at 1 MHz and -129.45 at 10 MHz. Leeson's term is the largest at every offset of the record; the
+tail's term, which falls 30 dB a decade with the tail's flicker noise, comes within 1 dB of it
+at 10 kHz, and that region rests on the kit's flicker model alone. The whole record is in
+``doc/records/phase_noise.csv``, and the datasheet plots it.

@@ -106,8 +106,9 @@ varactor-window` records the varactor's window. `make waveforms` records the sta
 and the buffer output that the datasheet plots. `make seed10` was run and its 10 mV start was
 refused by the post's dead-start check, whose floor of 30 times the seed (303 mV) now lies above
 the band bottom's settled 0.289 V at typical, so no 10 mV figure stands for this commit.
-`make model-records` was not rerun, so the phase-noise record and the datasheet's phase-noise
-plot still come from commit 91a9f21. The design review table (doc/design_review.rst) and the design failure notes
+`make model-records` ran on commit ad7568a: over every tune voltage from 0 to 1.2 V no point is
+worse than the judged ones (doc/phase_noise.rst), and the datasheet's phase-noise plot comes
+from it. The design review table (doc/design_review.rst) and the design failure notes
 (doc/design_failures.rst) record how the design got here.
 
 ## Open items
@@ -117,7 +118,6 @@ plot still come from commit 91a9f21. The design review table (doc/design_review.
 | Buffer swing at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 313.7 mVpp against 400 |
 | Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
-| The phase-noise record and its plot on the present netlists | not rerun |
 | Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.5 to 5.7 at typical, 7.1 to 7.7 at slow_cold, 4.3 to 4.5 at fast_hot |
 
 ## Layout
@@ -185,7 +185,7 @@ list, `signoff/pending`.
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 | `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
 | `make varactor-window` | Records the varactor's C-V minimum and the gate swing at both bounds of vref's window (fast_hot at tune 1.2 V, ss at -40 C and 1.32 V at tune 0), and typical, outside CI |
-| `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 35 minutes) |
+| `make model-records` | Solves the model over every tune voltage at the three corners and records its phase noise from 10 kHz to 10 MHz, outside CI (about 14 minutes on 8 cores) |
 | `make waveforms` | Records the start-up envelope and the buffer output at typical for the datasheet |
 | `make datasheet-plots` | Plots the datasheet's curves from the records in `doc/records/` |
 
