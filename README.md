@@ -93,8 +93,10 @@ the faults), both configurations at SIGNOFF PASS, with every figure of the table
 hutloc passed 25 of 25 rows and both goals, and both circuit faults were caught: buffer loads
 with a tenth of their squares gave 63.57 to 87.77 mVpp, and the mirror diode drawn 5.6 um wide
 gave -100.19 dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold).
-hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. On a machine
-1.6 times slower the same run would take about 35 minutes, so CI within 30 minutes there is not
+hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. A second
+clean-clone run, of commit fff4d3e, which changes only docs, records and the model record's job
+count, also ended with exit 0 and both configurations at SIGNOFF PASS, in 1473 s. On a machine
+1.6 times slower these runs would take 35 to 39 minutes, so CI within 30 minutes there is not
 shown.
 
 Four records were rerun on commit e2ffd70. `make crossings` runs the tuning, startup, buffer and
