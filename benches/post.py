@@ -1,5 +1,6 @@
 """Figures of the Hutloc benches from their waveform files."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -63,14 +64,16 @@ def kicked_amplitude(time, vdiff, window=KICKED_WINDOW):
 
 
 def settled_final(name, time, vdiff, window=KICKED_WINDOW, tolerance=FINAL_STEP):
-    """Final amplitude of a start-up bench's settled run, refused while it still moves."""
+    """Final amplitude of a start-up bench's settled run, refused while its amplitude still moves.
+
+    Only the amplitude's halves are judged: the start-up time reads no frequency.
+    """
     final = kicked_amplitude(time, vdiff, window)
-    middle = time[-1] - window / 2
-    first = measure.mean_amplitude(time, vdiff, time[-1] - window, middle)
-    second = measure.mean_amplitude(time, vdiff, middle, time[-1])
-    if abs(second - first) > tolerance * final:
-        raise measure.MeasureError(f"{name}: the settled run's halves differ by {(second - first) / final * 100:+.2f}%, "
-                                   f"more than {tolerance * 100:.1f}%")
+    try:
+        measure.settled_reading(time, vdiff, time[-1] - window, frequency_tolerance=math.inf,
+                                amplitude_tolerance=tolerance)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: the settled run is {error}") from error
     return final
 
 

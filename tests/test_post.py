@@ -32,5 +32,5 @@ def test_settled_final_refuses_a_run_that_still_grows(growth_per_ns, settled):
     if settled:
         post.settled_final("bottom", time, vdiff)
     else:
-        with pytest.raises(MeasureError, match="settled run's halves differ"):
+        with pytest.raises(MeasureError, match="settled run is not settled.*amplitudes differ"):
             post.settled_final("bottom", time, vdiff)
