@@ -95,9 +95,10 @@ with a tenth of their squares gave 63.57 to 87.77 mVpp, and the mirror diode dra
 gave -100.19 dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold).
 hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. A second
 clean-clone run, of commit fff4d3e, which changes only docs, records and the model record's job
-count, also ended with exit 0 and both configurations at SIGNOFF PASS, in 1473 s. On a machine
-1.6 times slower these runs would take 35 to 39 minutes, so CI within 30 minutes there is not
-shown.
+count, also ended with exit 0 and both configurations at SIGNOFF PASS, in 1473 s, and so did a
+third, of commit 723a69c, whose start-up post reads its settled run through the measurement
+library, in 1416 s with every figure of the table repeated. On a machine 1.6 times slower these
+runs would take 35 to 39 minutes, so CI within 30 minutes there is not shown.
 
 Four records were rerun on commit e2ffd70. `make crossings` runs the tuning, startup, buffer and
 headroom benches at eight corner crossings (doc/crossings.rst): every crossing meets every row
