@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
 from hutloc import measure  # noqa: E402
 
-# Steady window of each kicked point, as the tuning points read
-STEADY_WINDOW = 4e-9
-
-
 def read_cv(path):
     """Gate voltages and capacitances of the C-V rows: frequency, gate voltage, capacitance."""
     try:
@@ -26,7 +22,8 @@ def read_cv(path):
 
 
 def steady(wave):
-    return wave["time"] >= wave["time"][-1] - STEADY_WINDOW
+    """The last read window of a kicked point, as the tuning points read it."""
+    return wave["time"] >= wave["time"][-1] - post.TUNING_WINDOW
 
 
 def main():
