@@ -371,8 +371,10 @@ which concern work that has not been built yet.
      - Worst-point phase noise would grow the model bench past CI's budget.
      - high
      - The model bench runs driven grids only where the worst can lie, and runs four codes at a
-       time, so the mirror-diode fault's rerun takes a quarter of the wall time. It took 447 s
-       of CPU and 126 s of wall time at typical, so its CPU time is not yet back near 5 minutes.
+       time, so the mirror-diode fault's rerun takes a quarter of the wall time. On the earlier
+       session machine it took 447 s of CPU at typical; on the AMD EPYC machine of the 761 s
+       clean-clone CI run it took 262 s of CPU (78 s of wall time) at fast_hot, 4.4 minutes of
+       one core.
      - The model bench's time and CI's wall time in the README.
    * - Y3
      - Faults moved into layout scripts stop being circuit faults, and the model fault sits on an

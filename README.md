@@ -80,25 +80,24 @@ the design failure notes. A goal holds the phase_noise row at -109 dBc/Hz. The v
 density that costs 1 dB at each corner's worst point is 9.27, 7.16 and 81.2 nV/rtHz, and the
 iref noise density 15.7, 17.4 and 23.7 pA/rtHz (typical, slow_cold, fast_hot).
 
-CI's time. A clean clone's `.ci/run` of commit 924d49c took 1944 s on this 8-core machine, with
-the tuning points already read once; on a slower 8-core machine the same work has taken up to
-1.6 times as long, so the work since has cut CPU time further: ngspice's KLU solver (16% on the
-tuning bench, with the same readings), points judged by the ends of their window and carried on
-in the same run only where they creep, start-up runs that end once their amplitude has stayed
-within 5% of its final value for 20 ns, and the model bench's codes run four at a time, which
-cuts the mirror-diode fault's rerun to about a quarter of its wall time (126 s against 414 s at
-typical, 447 s of CPU). A clean clone's `.ci/run` of commit 446326d with an empty HOME on this
-8-core machine (Sat 26 Dec 2026) ended with exit 0 in 1303 s (1053 s for the rows, 228 s for
-the faults), both configurations at SIGNOFF PASS, with every figure of the table above repeated.
-hutloc passed 25 of 25 rows and both goals, and both circuit faults were caught: buffer loads
-with a tenth of their squares gave 63.57 to 87.77 mVpp, and the mirror diode drawn 5.6 um wide
-gave -100.19 dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold).
-hutloc_core passed DRC, LVS, the balance row, the wiring goal and its layout fault. A second
-clean-clone run, of commit fff4d3e, which changes only docs, records and the model record's job
-count, also ended with exit 0 and both configurations at SIGNOFF PASS, in 1473 s, and so did a
-third, of commit 723a69c, whose start-up post reads its settled run through the measurement
-library, in 1416 s with every figure of the table repeated. On a machine 1.6 times slower these
-runs would take 35 to 39 minutes, so CI within 30 minutes there is not shown.
+CI's time. A clean clone's `.ci/run` of commit 924d49c took 1944 s on the 8-core machine of the
+sessions before, and the same work has taken up to 1.6 times as long on another 8-core machine,
+so the work since has cut CPU time: ngspice's KLU solver (16% on the tuning bench, with the same
+readings), points judged by the ends of their window and carried on in the same run only where
+they creep, start-up runs that end once their amplitude has stayed within 5% of its final value
+for 20 ns, and the model bench's codes run four at a time. On that earlier machine, clean clones
+of commits 446326d, fff4d3e and 723a69c ended with exit 0 and both configurations at SIGNOFF
+PASS in 1303 s, 1473 s and 1416 s. A clean clone's `.ci/run` of commit 73a240c with an empty HOME
+on an 8-core machine whose processor reads as AMD EPYC (Sat 26 Dec 2026) ended with exit 0 in
+761 s (626 s for the rows, 121 s for the faults), both configurations at SIGNOFF PASS, with every
+figure of the table above repeated: 12.7 minutes, so 1.6 times that is 20 minutes. hutloc passed
+25 of 25 rows and both goals, and both circuit faults were caught: buffer loads with a tenth of
+their squares gave 63.57 to 87.77 mVpp, and the mirror diode drawn 5.6 um wide gave -100.19
+dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold). hutloc_core
+passed DRC, LVS, the balance row, the wiring goal and its layout fault. On the same machine the
+model bench alone at fast_hot (`signoff sim signoff/hutloc.toml model --corner fast_hot`, four
+codes at a time, nothing else running) took 78 s of wall time and 262 s of CPU (254 s user, 8 s
+system), 4.4 minutes of one core.
 
 Four records were rerun on commit e2ffd70. `make crossings` runs the tuning, startup, buffer and
 headroom benches at eight corner crossings (doc/crossings.rst): every crossing meets every row
