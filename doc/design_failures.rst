@@ -515,3 +515,42 @@ against every other, vss included, and the gates swing most where the tank does,
 tune 1.2 V, 0.229 V over vref. Cause: the bound was judged on the device's own terminals only.
 Fix: `make varactor-window` judges the gate voltage at code 0 and tune 1.2 V as well, and vref
 is set to 1.34 V, in the middle of the window of 1.31 to 1.37 V that its two bounds leave.
+
+The mirror-diode slip cannot fail the phase-noise row at every corner
+---------------------------------------------------------------------
+
+The planted mirror-diode fault (the diode drawn 5.6 um wide instead of 4.8 um) fails the
+phase-noise row at fast_hot only: in the clean-clone CI run of commit 73a240c it gave -100.19
+dBc/Hz at fast_hot (code 7 at 0 V, amplitude 0.088 V), -112.07 at typical and -115.05 at
+slow_cold. A wider slip was searched for one that fails at every corner with every code still
+oscillating (``signoff sim signoff/hutloc.toml model`` on a copy with the diode changed, all
+three corners, extracted core, outside CI; the copies are not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - fast_hot (dBc/Hz)
+     - typical (dBc/Hz)
+     - slow_cold (dBc/Hz)
+   * - 5.6 um (planted)
+     - -100.19
+     - -112.07
+     - -115.05
+   * - 6.0 um
+     - no oscillation (code 5 at 0 V, the loss 0.003 mS over the core's conductance)
+     - -110.56
+     - -114.57
+   * - 6.4 um
+     - no oscillation (code 1 at 0 V)
+     - -108.54
+     - -114.08
+
+Cause: one mirrored current serves every corner, and at fast_hot's worst point the pair's
+transconductance times the tank resistance is only about 1.15, so a current cut stops that corner
+while slow_cold's figure has moved by less than 2 dB of the 7 dB that its row would need. No
+width of this slip fails the row at every corner without stopping the oscillator, so the planted
+width stays at 5.6 um, caught at fast_hot by 7.8 dB with every code at every corner solved to an
+amplitude. A fault that moves every corner's figure would have to leave the current alone, for
+example noise added in the bias path; the mirror-diode slip was kept because it is the slip
+that the design is most likely to see.

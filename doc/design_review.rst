@@ -381,7 +381,9 @@ which concern work that has not been built yet.
        edge.
      - high
      - not built yet for the drawn bias and buffer. The mirror-diode search is rerun after every
-       change of the core's current.
+       change of the core's current. The slip fails the row at fast_hot only: at 6.0 um and
+       wider fast_hot stops while slow_cold has moved less than 2 dB, so no width fails it at
+       every corner (design failure notes).
      - The mirror-diode search in the design failure notes.
    * - Y4
      - -116 dBc/Hz at the worst point lies past this topology's floor at 3 mA.
