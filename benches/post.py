@@ -109,7 +109,7 @@ def osc(folder):
     figure("seed_mv", seed * 1e3)
 
 
-def startup(folder):
+def startup(folder, seed_kind="seeded"):
     t90s, seeds, finals = {}, {}, {}
     for end in BAND_ENDS:
         settled = measure.read_wrdata(folder / f"settled_{end}.txt")
@@ -118,7 +118,7 @@ def startup(folder):
         wave = measure.read_wrdata(folder / f"startup_{end}.txt")
         time, vdiff, idd = wave["time"], wave["vdiff"], wave["idd"]
         seeds[end] = delivered(time, vdiff)
-        measure.check_alive(measure.settled_amplitude(time, vdiff), seeds[end], "seeded")
+        measure.check_alive(measure.settled_amplitude(time, vdiff), seeds[end], seed_kind)
         t90s[end] = measure.t90(time, vdiff, EDGE, finals[end])
 
         # Check the seed is still there when the tail current turns on
@@ -220,7 +220,12 @@ def headroom(folder):
     figure("amplitude_min_v", measure.worst(finals, "min")[1])
 
 
-BENCHES = {"osc": osc, "startup": startup, "tuning": tuning, "buffer": buffer,
+def startup10(folder):
+    """Start-up from the 10 mV seed of the seed10 record."""
+    startup(folder, "seeded_10mv")
+
+
+BENCHES = {"osc": osc, "startup": startup, "startup10": startup10, "tuning": tuning, "buffer": buffer,
            "pushing": pushing, "headroom": headroom}
 
 

@@ -552,5 +552,5 @@ while slow_cold's figure has moved by less than 2 dB of the 7 dB that its row wo
 width of this slip fails the row at every corner without stopping the oscillator, so the planted
 width stays at 5.6 um, caught at fast_hot by 7.8 dB with every code at every corner solved to an
 amplitude. A fault that moves every corner's figure would have to leave the current alone, for
-example noise added in the bias path; the mirror-diode slip was kept because it is the slip
-that the design is most likely to see.
+example noise added in the bias path; the mirror-diode slip was kept, since a wrong mirror ratio
+is a sizing slip of the bias block itself.

@@ -11,7 +11,9 @@ class MeasureError(ValueError):
 
 
 # Smallest final amplitude that counts as alive, as a multiple of what the run delivered
-ALIVE_RATIO = {"seeded": 30.0, "kicked": 0.5}
+# A 10 mV seed ('seeded_10mv') lies within 30 times of the weakest settled swing (0.289 V at
+# typical), so it need grow only 10 times: a start that dies still decays below its seed.
+ALIVE_RATIO = {"seeded": 30.0, "seeded_10mv": 10.0, "kicked": 0.5}
 
 # Largest frequency step between the halves of a settled read
 # 0.1 MHz sits between what settled and growing runs show over 2 ns halves. Zero crossings
@@ -188,8 +190,9 @@ def delivered(time, value, edge, pulse=30e-12, window=1e-9, *, least=1e-6):
 def check_alive(final, delivered_amplitude, kind):
     """Return final, or raise when it is too small for what the run delivered.
 
-    kind 'seeded' starts from a ~1 mV seed and must grow 30 times; kind 'kicked' starts with the
-    bias settled and a kick below the settled amplitude, and must keep half the kick.
+    kind 'seeded' starts from a ~1 mV seed and must grow 30 times, 'seeded_10mv' from a ~10 mV
+    seed and must grow 10 times; kind 'kicked' starts with the bias settled and a kick below the
+    settled amplitude, and must keep half the kick.
     """
     if kind not in ALIVE_RATIO:
         raise ValueError(f"kind must be one of {sorted(ALIVE_RATIO)}, not {kind!r}")

@@ -261,6 +261,7 @@ def test_seeded_live_wave_passes():
 
 @pytest.mark.parametrize("kind, given, dead, alive", [
     ("seeded", 1e-3, 0.029, 0.031),
+    ("seeded_10mv", 10e-3, 0.099, 0.101),
     ("kicked", 0.05, 0.024, 0.026),
 ])
 def test_alive_threshold(kind, given, dead, alive):
