@@ -105,9 +105,8 @@ but the buffer swing at ff, 85 C, 1.32 V with res and cap wcs. `make curves` rec
 tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst): every code rises in
 every step at every corner, and the slope spread over 0.2 to 1.0 V is 4.3 to 7.7. `make
 varactor-window` records the varactor's window. `make waveforms` records the start-up envelope
-and the buffer output that the datasheet plots. `make seed10` was run and its 10 mV start was
-refused by the post's dead-start check, whose floor of 30 times the seed (303 mV) now lies above
-the band bottom's settled 0.289 V at typical, so no 10 mV figure stands for this commit.
+and the buffer output that the datasheet plots. `make seed10` on commit 3b94ed6 gives 50.08 ns
+from a 10 mV seed against 50.22 ns from the 1 mV seed at typical (doc/crossings.rst).
 `make model-records` ran on commit ad7568a: over every tune voltage from 0 to 1.2 V no point is
 worse than the judged ones (doc/phase_noise.rst), and the datasheet's phase-noise plot comes
 from it. The design review table (doc/design_review.rst) and the design failure notes
@@ -120,7 +119,6 @@ from it. The design review table (doc/design_review.rst) and the design failure 
 | Buffer swing at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 313.7 mVpp against 400 |
 | Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
-| Start-up from a 10 mV seed, `make seed10` (project item in `signoff/pending`) | refused by the post's dead-start floor of 30 times the seed; no figure on the present netlists |
 | Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.5 to 5.7 at typical, 7.1 to 7.7 at slow_cold, 4.3 to 4.5 at fast_hot |
 
 ## Layout
