@@ -22,7 +22,7 @@ cells/hutloc_tank_half.spice: build/tank/hutloc_tank_half.spice
 # Draw the core
 layout: build/gds/hutloc_core.gds
 
-build/gds/hutloc_core.gds: layout/hutloc_core.py
+build/gds/hutloc_core.gds: layout/hutloc_core.py layout/drawing.py
 	$(PYTHON) layout/hutloc_core.py --out $@
 
 # Plot the drawn core

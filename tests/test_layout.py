@@ -8,11 +8,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
 
-import hutloc_core  # noqa: E402
+import drawing as shared  # noqa: E402
 
 
 def drawing():
-    return hutloc_core.Drawing("margins")
+    return shared.Drawing("margins")
 
 
 def finger(layout, x, y):
@@ -24,7 +24,7 @@ def tie(layout, x, y):
 
 
 def rows_by_width(layout, metal):
-    return {width: space for name, width, rule, space in hutloc_core.wide_line_spaces(layout) if name == metal}
+    return {width: space for name, width, rule, space in shared.wide_line_spaces(layout) if name == metal}
 
 
 # Latch-up distance
@@ -35,7 +35,7 @@ def test_latchup_distance_of_one_finger():
     finger(layout, 0, 0)
     tie(layout, 3, 0)
     # the finger's top-left corner (0, 20) is 3 um across and 19 um up from the tie's corner (3, 1)
-    assert hutloc_core.latchup_distance(layout) == pytest.approx(math.hypot(3, 19), abs=0.01)
+    assert shared.latchup_distance(layout) == pytest.approx(math.hypot(3, 19), abs=0.01)
 
 
 @pytest.mark.parametrize("near_first", [True, False])
@@ -47,7 +47,7 @@ def test_latchup_distance_takes_the_farthest_finger(near_first):
     for x, y in places if near_first else reversed(places):
         finger(layout, x, y)
     # the far finger's top-right corner (8.81, 20) against the tie's corner (1, -1)
-    assert hutloc_core.latchup_distance(layout) == pytest.approx(math.hypot(7.81, 21), abs=0.01)
+    assert shared.latchup_distance(layout) == pytest.approx(math.hypot(7.81, 21), abs=0.01)
 
 
 def test_latchup_distance_ignores_well_ties():
@@ -56,7 +56,7 @@ def test_latchup_distance_ignores_well_ties():
     finger(layout, 0, 0)
     tie(layout, 3, 0)
     layout.device("ntap1", {"w": "1u", "l": "1u"}, 60, 60)
-    assert hutloc_core.latchup_distance(layout) == pytest.approx(math.hypot(3, 19), abs=0.01)
+    assert shared.latchup_distance(layout) == pytest.approx(math.hypot(3, 19), abs=0.01)
 
 
 def test_latchup_distance_without_ties_fails():
@@ -64,7 +64,7 @@ def test_latchup_distance_without_ties_fails():
     layout = drawing()
     finger(layout, 0, 0)
     with pytest.raises(RuntimeError):
-        hutloc_core.latchup_distance(layout)
+        shared.latchup_distance(layout)
 
 
 # Space beside wide lines
