@@ -19,11 +19,12 @@ build/tank/hutloc_tank_half.spice: hutloc/inductor.py hutloc/tank.py
 cells/hutloc_tank_half.spice: build/tank/hutloc_tank_half.spice
 	cp $< $@
 
-# Draw the core
-layout: build/gds/hutloc_core.gds
+# Draw the core, the bias block and the buffer
+BLOCKS := hutloc_core hutloc_bias hutloc_buffer
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/hutloc_core.gds: layout/hutloc_core.py layout/drawing.py
-	$(PYTHON) layout/hutloc_core.py --out $@
+build/gds/%.gds: layout/%.py layout/drawing.py
+	$(PYTHON) layout/$*.py --out $@
 
 # Plot the drawn core
 plots: build/gds/hutloc_core.gds

@@ -12,9 +12,16 @@ xbiasp vdd gatep vss rppd w=1u l=38u b=0
 xbiasn vdd gaten vss rppd w=1u l=38u b=0
 
 * Steer the tail current
-* 16u keeps 670 mVpp out at slow_cold with the input near 32 fF per side
-xpairp outn gatep tail vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpairn outp gaten tail vss sg13_lv_nmos w=16u l=0.13u ng=4
+* 16u, one RF-mode instance a finger as in the core, keeps 670 mVpp out at slow_cold with the
+* input near 32 fF per side
+xpairp0 outn gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairp1 outn gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairp2 outn gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairp3 outn gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairn0 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairn1 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairn2 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xpairn3 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * Load the outputs
 * 300 ohm, 2u wide for 0.8 mA. The gain of about 1.2 keeps 400 mVpp out at fast_hot and
