@@ -19,16 +19,21 @@ build/tank/hutloc_tank_half.spice: hutloc/inductor.py hutloc/tank.py
 cells/hutloc_tank_half.spice: build/tank/hutloc_tank_half.spice
 	cp $< $@
 
-# Draw the core, the bias block and the buffer
+# Draw the core, the bias block and the buffer, then the assembly of the three and its LEF
 BLOCKS := hutloc_core hutloc_bias hutloc_buffer
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(BLOCKS:%=build/gds/%.gds) build/gds/hutloc_assembly.gds build/lef/hutloc_assembly.lef
 
 build/gds/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON) layout/$*.py --out $@
 
-# Plot the drawn core
-plots: build/gds/hutloc_core.gds
-	$(PYTHON) layout/plot.py build/gds/hutloc_core.gds doc/layout.png
+build/gds/hutloc_assembly.gds: $(BLOCKS:%=build/gds/%.gds)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(PYTHON) layout/lef.py $< --out $@
+
+# Plot the drawn assembly
+plots: build/gds/hutloc_assembly.gds
+	$(PYTHON) layout/plot.py build/gds/hutloc_assembly.gds doc/layout.png
 
 # Run osc at the typical corner
 sim: tank layout
