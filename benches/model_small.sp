@@ -17,15 +17,15 @@ ren en_src en 1k
 vtank tank_node 0 dc {vdd} ac 1
 xtank tank_node vdd 0 hutloc_tank_half
 
-* Buffer with its divider and wire loads, fed differentially
+* Buffer with its divider and the top level's wire loads, fed differentially
 xbias_buffer iref_buffer en buffer_tailg bufbias vdd 0 hutloc_bias
 iiref_buffer vdd iref_buffer 100u
 rref_buffer vdd iref_buffer 1meg
 vbufp bufp 0 dc {vdd} ac 0.5
 vbufn bufn 0 dc {vdd} ac 0.5 180
 xbuffer bufp bufn outp outn bufbias vdd 0 hutloc_buffer
-cwire_outp outp 0 10f
-cwire_outn outn 0 10f
+cwire_outp outp 0 8.1f
+cwire_outn outn 0 8.9f
 cloadp outp 0 25f
 cloadn outn 0 25f
 

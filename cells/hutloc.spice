@@ -11,15 +11,16 @@ xcore tankp tankn tailg vtune vref b2 b1 b0 vdd vss hutloc_core
 xbias iref en tailg bufbias vdd vss hutloc_bias
 xbuffer tankp tankn outp outn bufbias vdd vss hutloc_buffer
 
-* Estimated wire loads
-* These stand for the routing between blocks, outside the drawn core: the tank nodes' runs to the
-* coil and the buffer, the tail gate from the bias block and the buffer outputs. The core's own
-* wiring comes from its extraction, so none of it is estimated here.
-cwire_tankp tankp vss 20f
-cwire_tankn tankn vss 20f
-cwire_tailg tailg vss 5f
-cwire_bufbias bufbias vss 10f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
+* Wire loads between blocks
+* Set from the drawn assembly's extraction (signoff run signoff/hutloc_assembly.toml of commit
+* d6067ec): each net's wiring there less what the blocks' own
+* extractions hold. The tank nodes carry 5.98 and 5.72 fF, both taken as 6 fF, which includes
+* the runs to the coil's ports. The blocks' own wiring comes from their extractions.
+cwire_tankp tankp vss 6f
+cwire_tankn tankn vss 6f
+cwire_tailg tailg vss 4.9f
+cwire_bufbias bufbias vss 4.1f
+cwire_outp outp vss 8.1f
+cwire_outn outn vss 8.9f
 
 .ends

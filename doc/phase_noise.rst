@@ -4,7 +4,7 @@ Phase noise
 Hutloc's phase noise is an estimate of its behavioural model, since ngspice has no periodic
 noise analysis. For each bank code the model solves the amplitude and frequency of the
 oscillator from block simulations at the corner: an AC run of the tank half and of the buffer
-input, the 20 fF routing load of each tank node, and driven runs of the biased core with a
+input, the 6 fF routing load of each tank node (from the drawn assembly), and driven runs of the biased core with a
 differential sinusoid on its tank nodes, whose fundamental current gives the core's conductance
 and capacitance against amplitude. The amplitude is where the core's negative conductance
 cancels the loss, and the frequency is where the total susceptance is zero.
