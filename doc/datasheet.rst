@@ -292,8 +292,12 @@ Layout
 
 .. image:: layout.png
 
-The drawn core is 131.7 um by 166.7 um, mirror-symmetric about a vertical axis with tankp on
-the left. The coil is not drawn.
+The assembly is 177.1 um by 281.1 um. The core (131.7 um by 166.7 um, mirror-symmetric about a
+vertical axis with tankp on the left) is on top, the buffer is turned over under it on the same
+axis, and the bias block sits beside the buffer. The coil is not drawn. You connect it to the
+TopMetal2 pads at the top edge: tankp and tankn 6 um wide at x = -23 um and +23 um from the
+core's axis, and the centre tap (vdd) between them. The LEF abstract that `make layout` writes
+into build/lef gives every pin.
 
 Application notes
 -----------------

@@ -365,8 +365,11 @@ which concern work that has not been built yet.
    * - Y1
      - Listing an assembly as the drawn cell would void the rows that name hutloc_core.
      - high
-     - not built yet
-     - not built yet
+     - Core, bias block and buffer are the drawn leaves of the whole-circuit configuration, each
+       with its own layout key, and the assembly has a configuration of its own. The wire loads
+       between blocks come from the assembly's extraction, held by a goal on its wiring.
+     - signoff/hutloc.toml (every whole-circuit row on the three extractions) and
+       signoff/hutloc_assembly.toml (DRC, LVS, LEF, balance row, wiring goal).
    * - Y2
      - Worst-point phase noise would grow the model bench past CI's budget.
      - high
@@ -380,10 +383,11 @@ which concern work that has not been built yet.
      - Faults moved into layout scripts stop being circuit faults, and the model fault sits on an
        edge.
      - high
-     - not built yet for the drawn bias and buffer. The mirror-diode search is rerun after every
-       change of the core's current. The slip fails the row at fast_hot only: at 6.0 um and
-       wider fast_hot stops while slow_cold has moved less than 2 dB, so no width fails it at
-       every corner (design failure notes).
+     - The buffer-load and mirror-diode faults patch the block's netlist and its layout script
+       together and are rebuilt by make layout, so LVS still matches and only their rows catch
+       them. The mirror-diode search is rerun after every change of the core's current. The
+       slip fails the row at fast_hot only: at 6.0 um and wider fast_hot stops while slow_cold
+       has moved less than 2 dB, so no width fails it at every corner (design failure notes).
      - The mirror-diode search in the design failure notes.
    * - Y4
      - -116 dBc/Hz at the worst point lies past this topology's floor at 3 mA.

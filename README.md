@@ -123,37 +123,55 @@ from it. The design review table (doc/design_review.rst) and the design failure 
 
 ## Layout
 
-![Drawn core](doc/layout.png)
+![Drawn assembly](doc/layout.png)
 
-The core (pair, tail, bank and varactors with their capacitors) is drawn by
-`layout/hutloc_core.py` with the kit's PCells, one device at a time, and `make layout` writes
-it to `build/gds/hutloc_core.gds`. It is 131.7 um wide and 166.7 um tall, mirror-symmetric about
-a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the
-axis, with the fixed capacitors beside them. The bank switches stand on the axis above them,
-with each bit's capacitors on both sides, and the varactors and their coupling capacitors
-are at the top. Each tank node joins its capacitors' top plates on a TopMetal1 spine. A ptap
-ring on vss surrounds the core, and the ports are labelled on metal at its edges (tankp and
-tankn on TopMetal1, tailg on Metal2 at the bottom, vtune and vref on Metal3 at the top, and b2
-to b0 and vdd on Metal3 at the left).
+Everything but the coil is drawn. Each block has its own script in `layout/`, built on the
+shared helpers of `layout/drawing.py` with the kit's PCells, one device at a time, and `make
+layout` writes the blocks, the assembly and its LEF abstract into `build/gds/` and `build/lef/`.
+
+| Block | Script | Size (um) | Drawn as |
+|---|---|---|---|
+| hutloc_core | `layout/hutloc_core.py` | 131.7 by 166.7 | Mirror-symmetric about a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the axis, with the fixed capacitors beside them, the bank switches stand on the axis above them with each bit's capacitors on both sides, and the varactors and their coupling capacitors are at the top. Each tank node joins its capacitors' top plates on a TopMetal1 spine |
+| hutloc_bias | `layout/hutloc_bias.py` | 77.2 by 84.3 | One row of devices under the 8 pF filter capacitor. The mirror diode's two 2.4 um fingers lie between two dummies, with their gates running the same way as the core tail's |
+| hutloc_buffer | `layout/hutloc_buffer.py` | 55.0 by 103.8 | Mirror-symmetric, the pair's eight fingers interdigitated A B B A, B A A B with dummies at both ends, the rsil loads side by side with a dummy outside each, and the tail below the pair |
+| hutloc_assembly | `layout/hutloc_assembly.py` | 177.1 by 281.1 | The core on top with the buffer turned over under it on the same axis and the bias block beside the buffer. The coil's ports (tankp, tankn and the centre tap on vdd) are TopMetal2 pads at the top edge, and the tank routes to them and to the buffer are mirror images |
 
 The bank switches' strips are strapped on Metal1 alone, and every other switch finger is
 turned round, so that no two strips on opposite sides of the tank face each other across a
 gap between fingers. Both keep the switches' off-state coupling, which lowers the band top,
 near the transistors' own.
 
-`signoff run signoff/hutloc_core.toml` runs the kit's DRC decks and LVS on the drawn core,
-extracts its capacitance and runs its one row, the balance of the two tank nodes. The script
-also prints two of the kit's rules as margins of the drawn core, which the DRC still judges.
-At commit 4bbc823 `make layout` printed these. The farthest N+ area outside a well lies
-9.00 um from a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is
-0.35 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal4 (0.24 um) and 0.60 um on
-Metal5 (0.24 um), with 0.97 um beside the Metal5 plates over 10 um wide (0.6 um). No TopMetal2
-is drawn.
+Each drawn block has a configuration of its own, which runs the kit's DRC decks and LVS,
+extracts its capacitance and runs one row on that block alone. `signoff/hutloc_assembly.toml`
+also judges the assembly's LEF abstract.
+
+| Configuration | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| hutloc_core | Tank balance at codes 0 and 7, at most 1% | 0.0125% | 0.0116% | 0.0135% |
+| hutloc_bias | Core tail's mirrored current at 100 uA of reference, 2.35 to 2.72 mA | 2.519 mA | 2.638 mA | 2.431 mA |
+| hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 475.7 | 460.6 | 444.7 |
+| hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0242% | 0.0226% | 0.0260% |
+
+These come from `signoff run` of each configuration on commit d6067ec (Sat 26 Dec 2026),
+extracted blocks. The whole-circuit configuration, `signoff/hutloc.toml`, lists core, bias
+block and buffer as drawn leaves, so every whole-circuit bench simulates their three
+extractions. The assembly is not listed there, because sign-off would then hide the blocks
+inside it. The wire loads between the blocks in `cells/hutloc.spice` (6 fF a tank node, 4.9 fF
+on tailg, 4.1 fF on bufbias and 8.1 and 8.9 fF on the outputs) are each net's wiring in the
+assembly's extraction less what the blocks' own extractions hold, and a goal of 1030 fF on the
+assembly's wiring (1008 fF at commit d6067ec) holds them.
+
+Each script also prints two of the kit's rules as margins of its block, which the DRC still
+judges. At commit 4bbc823 `make layout` printed these for the core. The farthest N+ area
+outside a well lies 9.00 um from a substrate tie (LU.b allows 20 um). The smallest space beside
+a wide line is 0.35 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal4 (0.24 um) and
+0.60 um on Metal5 (0.24 um), with 0.97 um beside the Metal5 plates over 10 um wide (0.6 um).
 
 The current density of the drawn wiring was not checked, because the kit states its limits
 only in its process specification, a PDF that no tool on this machine reads. The largest DC
-current is the 2.7 mA tail, which reaches the core's ring through the pair's 0.8 um Metal1
-ring and two 1 um Metal1 straps.
+current is the 2.6 mA tail, which reaches the core's ring through the pair's 0.8 um Metal1
+ring and two 1 um Metal1 straps. The extraction holds capacitance only, so no supply or ground
+drop is simulated.
 
 ## Ports
 
@@ -178,10 +196,10 @@ list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the osc bench at the typical corner and prints its figures |
-| `make test` | Generates the tank, draws the core, runs pytest, then `signoff run` on each configuration in `signoff/`, and ends with each verdict |
+| `make test` | Generates the tank, draws every block and the assembly, runs pytest, then `signoff run` on each configuration in `signoff/`, and ends with each verdict |
 | `make tank` | Generates the tank half into `build/tank/` |
-| `make layout` | Draws the core into `build/gds/hutloc_core.gds` and prints its LU.b and wide-line margins |
-| `make plots` | Plots the drawn core into `doc/layout.png` |
+| `make layout` | Draws the core, the bias block, the buffer and the assembly into `build/gds/`, writes the assembly's LEF into `build/lef/`, and prints each block's LU.b and wide-line margins |
+| `make plots` | Plots the drawn assembly into `doc/layout.png` |
 | `make crossings` | Runs the shortest bench of each block at the eight corner crossings, four runs at a time, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 | `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
@@ -190,7 +208,7 @@ list, `signoff/pending`.
 | `make waveforms` | Records the start-up envelope and the buffer output at typical for the datasheet |
 | `make datasheet-plots` | Plots the datasheet's curves from the records in `doc/records/` |
 
-`.ci/run` installs the Python packages and runs `make test`. The two sign-off configurations run side by side, and their logs are printed once both have ended.
+`.ci/run` installs the Python packages and runs `make test`. The five sign-off configurations run side by side, and their logs are printed once all have ended.
 
 ## Files
 
@@ -199,8 +217,8 @@ list, `signoff/pending`.
 | `cells/` | One subcircuit a file. `hutloc_tank_half.spice` is generated, the others are hand-written |
 | `benches/` | ngspice decks, their shared harness, `post.py`, which turns waveforms into figures, the command benches `headroom.py` and `model.py` with their decks, and `command.py`, which runs a deck at the bench's corner |
 | `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements), `model.py` (the behavioural model: describing-function solve, Leeson and Rael-Abidi) |
-| `layout/` | `hutloc_core.py`, which draws the core with the kit's PCells, and `plot.py`, which plots it |
-| `signoff/` | `hutloc.toml` (every row, with the drawn core extracted), `hutloc_core.toml` (DRC, LVS and the tank balance of the drawn core), the locked copies `hutloc.limits.toml`, `hutloc_core.limits.toml` and `hutloc_drawn.limits.toml` (the corners of the blocks not drawn yet), and `pending` |
+| `layout/` | One script a drawn block (`hutloc_core.py`, `hutloc_bias.py`, `hutloc_buffer.py`) and the assembly's (`hutloc_assembly.py`), their shared helpers and rule margins in `drawing.py`, `lef.py`, which writes a block's LEF abstract from its GDS, and `plot.py` |
+| `signoff/` | `hutloc.toml` (every row, with the drawn core, bias block and buffer extracted), `hutloc_core.toml`, `hutloc_bias.toml`, `hutloc_buffer.toml` and `hutloc_assembly.toml` (DRC, LVS and one row of each drawn block, and the assembly's LEF), the locked copies `hutloc.limits.toml`, `hutloc_core.limits.toml` and `hutloc_drawn.limits.toml` (the corners of the other drawn blocks), and `pending` |
 | `records/` | Configurations and scripts of the runs kept outside CI: the corner crossings, the 10 mV seed, the tuning curves, the model over the full grid, the datasheet's waveforms, and `plots.py`, which draws the datasheet's curves |
 | `tests/` | pytest for the generator, the measurements, the model and the layout's rule margins, `cases/` with the model's test inputs, and `faults/`, the three planted faults |
 | `doc/` | The datasheet, the design review table, the design failure notes, the record pages (corner crossings, tuning curves, phase noise), `records/` with the records' values, and the plots |
