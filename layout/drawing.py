@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Hutloc layout: the drawing helpers and rule margins that every block's script shares
 
+import argparse
 import os
 import sys
 
@@ -259,3 +260,19 @@ def print_margins(drawing):
         else:
             print(f"{metal}: smallest space beside a line wider than {width} um is {space:.3f} um, "
                   f"rule {rule} um, margin {space - rule:.3f} um")
+
+
+def draw_main(name, description, draw, options=None):
+    """Draw a block from the command line: draw(drawing, arguments) returns its outline."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=f"build/gds/{name}.gds")
+    if options:
+        options(parser)
+    arguments = parser.parse_args()
+    print(f"drawing {name} into {arguments.out}")
+    drawing = Drawing(name)
+    outline = draw(drawing, arguments)
+    drawing.write(arguments.out)
+    print(f"block: {outline.width():.2f} um by {outline.height():.2f} um, "
+          f"from ({outline.left:.2f}, {outline.bottom:.2f}) to ({outline.right:.2f}, {outline.top:.2f})")
+    print_margins(drawing)

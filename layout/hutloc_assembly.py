@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 # Hutloc assembly layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CUTS, LAYERS, Drawing, box_corners, mirrored, print_margins, snap  # noqa: E402
+from drawing import CUTS, LAYERS, box_corners, draw_main, mirrored, snap  # noqa: E402
 
 BLOCKS = ("hutloc_core", "hutloc_bias", "hutloc_buffer")
 LAYER_NAMES = {number: name for name, (number, _) in LAYERS.items()}
@@ -287,28 +286,18 @@ def draw_assembly(drawing, folder):
     return {"core": core, "bias": bias, "buffer": buffer}
 
 
-def build(path, folder):
-    drawing = Drawing("hutloc_assembly")
-    blocks = draw_assembly(drawing, folder)
-    drawing.write(path)
-    return drawing, blocks
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Place the Hutloc blocks and route between them")
-    parser.add_argument("--out", default="build/gds/hutloc_assembly.gds")
-    parser.add_argument("--blocks", default="build/gds", help="folder of the blocks' GDS files")
-    args = parser.parse_args()
-    print(f"placing {', '.join(BLOCKS)} from {args.blocks} into {args.out}")
-    drawing, blocks = build(args.out, args.blocks)
-    drawn = drawing.top.dbbox()
-    print(f"block: {drawn.width():.2f} um by {drawn.height():.2f} um, "
-          f"from ({drawn.left:.2f}, {drawn.bottom:.2f}) to ({drawn.right:.2f}, {drawn.top:.2f})")
+def draw(drawing, arguments):
+    print(f"placing {', '.join(BLOCKS)} from {arguments.blocks}")
+    blocks = draw_assembly(drawing, arguments.blocks)
     for name, block in blocks.items():
         box = block.box
         print(f"{name}: outline from ({box.left:.2f}, {box.bottom:.2f}) to ({box.right:.2f}, {box.top:.2f})")
-    print_margins(drawing)
+    return drawing.top.dbbox()
+
+
+def options(parser):
+    parser.add_argument("--blocks", default="build/gds", help="folder of the blocks' GDS files")
 
 
 if __name__ == "__main__":
-    main()
+    draw_main("hutloc_assembly", "Place the Hutloc blocks and route between them", draw, options)

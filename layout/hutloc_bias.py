@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 # Hutloc bias layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CUTS, Drawing, draw_ring, print_margins, snap  # noqa: E402
+from drawing import CUTS, draw_main, draw_ring, snap  # noqa: E402
 
 # Metal2 tracks above the row, under the capacitor, from the row upwards
 # filter is nearest the row, so that the drop to the capacitor's top plate crosses no other track.
@@ -270,22 +269,5 @@ def draw_bias(drawing):
     return outline
 
 
-def build(path):
-    drawing = Drawing("hutloc_bias")
-    outline = draw_bias(drawing)
-    drawing.write(path)
-    return drawing, outline
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw the Hutloc bias block")
-    parser.add_argument("--out", default="build/gds/hutloc_bias.gds")
-    args = parser.parse_args()
-    print(f"drawing hutloc_bias into {args.out}")
-    drawing, outline = build(args.out)
-    print(f"block: {outline.width():.2f} um by {outline.height():.2f} um")
-    print_margins(drawing)
-
-
 if __name__ == "__main__":
-    main()
+    draw_main("hutloc_bias", "Draw the Hutloc bias block", lambda drawing, arguments: draw_bias(drawing))

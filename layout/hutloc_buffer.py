@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 # Hutloc output buffer layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CUTS, Drawing, box_corners, draw_ring, mirrored, mirrored_boxes, print_margins, snap  # noqa: E402
+from drawing import CUTS, box_corners, draw_main, draw_ring, mirrored, mirrored_boxes, snap  # noqa: E402
 
 # The inp side (gatep, outn) is drawn left of the axis and mirrored onto the inn side (gaten, outp).
 # Each net's shapes on the right are the mirror image of the other net's on the left, except where
@@ -337,21 +336,5 @@ def draw_buffer(drawing):
     return outline
 
 
-def build(path):
-    drawing = Drawing("hutloc_buffer")
-    draw_buffer(drawing)
-    drawing.write(path)
-    return drawing
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw the Hutloc output buffer")
-    parser.add_argument("--out", default="build/gds/hutloc_buffer.gds")
-    args = parser.parse_args()
-    print(f"drawing hutloc_buffer into {args.out}")
-    drawing = build(args.out)
-    print_margins(drawing)
-
-
 if __name__ == "__main__":
-    main()
+    draw_main("hutloc_buffer", "Draw the Hutloc output buffer", lambda drawing, arguments: draw_buffer(drawing))

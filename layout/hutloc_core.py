@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 # Hutloc core layout
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (CUTS, METALS, Drawing, box_corners, draw_ring, mirrored,  # noqa: E402
-                     mirrored_boxes, print_margins, snap)
+from drawing import (CUTS, METALS, box_corners, draw_main, draw_ring, mirrored, mirrored_boxes,  # noqa: E402
+                     snap)
 
 # Pair and tail
 
@@ -712,21 +711,5 @@ def draw_core(drawing):
     return outline
 
 
-def build(path):
-    drawing = Drawing("hutloc_core")
-    draw_core(drawing)
-    drawing.write(path)
-    return drawing
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw the Hutloc core")
-    parser.add_argument("--out", default="build/gds/hutloc_core.gds")
-    args = parser.parse_args()
-    print(f"drawing hutloc_core into {args.out}")
-    drawing = build(args.out)
-    print_margins(drawing)
-
-
 if __name__ == "__main__":
-    main()
+    draw_main("hutloc_core", "Draw the Hutloc core", lambda drawing, arguments: draw_core(drawing))
