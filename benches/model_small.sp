@@ -24,8 +24,8 @@ rref_buffer vdd iref_buffer 1meg
 vbufp bufp 0 dc {vdd} ac 0.5
 vbufn bufn 0 dc {vdd} ac 0.5 180
 xbuffer bufp bufn outp outn bufbias vdd 0 hutloc_buffer
-cwire_outp outp 0 8.1f
-cwire_outn outn 0 8.9f
+cwire_outp outp 0 8.4f
+cwire_outn outn 0 9.3f
 cloadp outp 0 25f
 cloadn outn 0 25f
 

@@ -20,7 +20,7 @@ cwire_tankp tankp vss 6f
 cwire_tankn tankn vss 6f
 cwire_tailg tailg vss 4.9f
 cwire_bufbias bufbias vss 4.1f
-cwire_outp outp vss 8.1f
-cwire_outn outn vss 8.9f
+cwire_outp outp vss 8.4f
+cwire_outn outn vss 9.3f
 
 .ends

@@ -24,10 +24,10 @@ xpairn2 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xpairn3 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * Load the outputs
-* 300 ohm, 2u wide for 0.8 mA. The gain of about 1.2 keeps 400 mVpp out at fast_hot and
-* 1.08 V, where the tank swings least.
-xloadp vdd outp vss rsil w=2u l=85u b=0
-xloadn vdd outn vss rsil w=2u l=85u b=0
+* About 320 ohm, 2u wide for 0.8 mA. The gain of about 1.3 keeps 400 mVpp out at ff, 85 C and
+* 1.08 V, where the tank swings least; 300 ohm left it 2 mV short there with the pair in RF mode.
+xloadp vdd outp vss rsil w=2u l=90u b=0
+xloadn vdd outn vss rsil w=2u l=90u b=0
 
 * Sink the tail current
 * 32 fingers of 2.4 um, the diode's own width, for 16x iref

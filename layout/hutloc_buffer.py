@@ -15,7 +15,6 @@ from drawing import CUTS, box_corners, draw_main, draw_ring, mirrored, mirrored_
 
 RING = 1.0
 HALF_WIDTH = 27.5
-TOP = 103.8
 
 # Tail: two halves of 16 fingers of 2.4 um, which the extraction merges into one device
 TAIL_HALF = {"w": "38.4u", "l": "1u", "ng": 16}
@@ -52,7 +51,7 @@ TRACK_HIGH_START = -2.7
 
 # Loads and their dummies: rsil bodies side by side, load next to the axis
 LOAD_BOTTOM = 15.5
-LOAD_LENGTH = 85.0
+LOAD_LENGTH = 90.0
 LOAD_X = -3.0
 LOAD_DUMMY_X = -6.0
 LOAD_DROP = (-1.75, -1.35)
@@ -69,8 +68,9 @@ COUPLING_BOTTOM = 14.5
 GATE_SPINE = (-8.2, -7.2)
 
 # Supply rail across the tops of the resistors
-RAIL = (100.57, 101.8)
+RAIL = (snap(LOAD_BOTTOM + LOAD_LENGTH + 0.07), snap(LOAD_BOTTOM + LOAD_LENGTH + 1.3))
 RAIL_HALF = 25.5
+TOP = snap(RAIL[1] + 2.0)
 
 # Ports
 INPUT_STRAP = (20.6, 24.6)
