@@ -554,3 +554,19 @@ width stays at 5.6 um, caught at fast_hot by 7.8 dB with every code at every cor
 amplitude. A fault that moves every corner's figure would have to leave the current alone, for
 example noise added in the bias path; the mirror-diode slip was kept, since a wrong mirror ratio
 is a sizing slip of the bias block itself.
+
+Buffer swing short at two hot crossings once its pair ran in RF mode
+--------------------------------------------------------------------
+
+The buffer's pair was simulated as two ng=4 devices outside the kit's RF mode, although it
+carries the tank's signal. Drawn one RF-mode instance a finger, as the core's devices are, it
+gave 10 to 11 mVpp less on the whole circuit (685.1 to 674.3 mVpp at typical, 452.2 to 441.7 at
+fast_hot, schematic buffer), and with the drawn bias block and buffer extracted `make crossings`
+read 397.6 mVpp at ff, 85 C, 1.08 V and 398.8 mVpp at ff, 85 C, 1.32 V with res and cap typical
+(commit c0029e1), both under 400. Cause: the pair's RF-mode model gives less swing than the plain
+one (which of its terms costs it was not examined), and the hot crossings had kept only 3 mVpp
+of margin. Fix: the rsil loads were lengthened from 85 um to 90 um (about 300 to 320 ohm), which
+raised the two crossings to 411.8 and 409.8 mVpp (`make crossings CROSSINGS_BENCHES="buffer
+headroom"` on commit abe5b68) and the buffer row to 705.1, 766.7 and 462.3 mVpp at the three
+corners (`signoff sim signoff/hutloc.toml buffer` on a copy of commit aa7a7b2 with the longer
+loads). The outputs' common mode falls by about 16 mV.
