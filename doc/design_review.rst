@@ -4,7 +4,8 @@ Design review
 The plan of Hutloc was read against the specification before design work began. Each
 finding below was worked by hand on a concrete case, and the plan was changed as the table
 says. No limit was eased. The last column names the test or run that covers the case in this
-project.
+project. Cases D1 and D2 come from reading the drawn assembly once the bias block and the buffer
+were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +406,21 @@ which concern work that has not been built yet.
        The noise attempts were judged at vref 1.38 V, before the upper bound was measured at
        the band top.
      - make varactor-window.
+   * - D1
+     - The drawn blocks are extracted for capacitance only, so no supply or ground drop is
+       simulated. The core's tail current returns to the assembly's vss pin through the blocks'
+       1 um Metal1 rings, which the assembly's drawing puts at about 10 to 30 mV, an estimate
+       read off the drawing and not simulated.
+     - medium
+     - not built yet. A resistance extraction of the assembly, or wider vss straps from the
+       core's ring to the pin, would settle it.
+     - not built yet
+   * - D2
+     - The core brings vtune and vref out at its top edge, under the coil's ports, so the
+       assembly runs them about 110 um on Metal3 to its left edge, and vref's wiring grows from
+       4.2 to 20.5 fF.
+     - low
+     - Left as drawn. vref and vtune are quiet DC inputs fed through 1 kohm in the benches, and
+       their extra wiring only filters them. Bringing both out at the core's left edge beside
+       b2 to b0 would shorten the routes.
+     - The assembly's wiring goal in signoff/hutloc_assembly.toml.
