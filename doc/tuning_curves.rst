@@ -29,10 +29,9 @@ corner, code, tune_v, f_ghz and amplitude_v. Once every point is there, the coll
 file and prints each corner's band ends, slopes and direction. A missing run or point stops it
 with a non-zero exit, and nothing is written.
 
-The figures below come from one run of commit e2ffd70 (vref 1.34 V) on Sat 26 Dec 2026 between
-05:02 and 05:42 UTC, stamped by the collector. All 24 simulations ran and all 600 points settled.
-The machine was shared with a `make signoff` run and the corner crossings, so the wall time says
-little.
+The figures below come from one run on commit 91f9ffb (vref 1.34 V, the drawn core, bias block and
+buffer extracted) on Sat 26 Dec 2026 between 09:39 and 09:57 UTC, stamped by the collector. All 24
+simulations ran and all 600 points settled. No other simulation ran on the machine meanwhile.
 
 Results
 -------
@@ -56,61 +55,61 @@ typical
      - Slope at 0.9 V (MHz/V)
      - Slope spread, 0.2 to 1.0 V
    * - 0
-     - 2.5358
-     - 2.6469
-     - 125.2
-     - 157.9
-     - 48.8
+     - 2.5385
+     - 2.6500
+     - 125.5
+     - 158.3
+     - 48.9
      - 5.43
    * - 1
-     - 2.4823
-     - 2.5864
-     - 117.4
-     - 148.2
-     - 45.4
-     - 5.47
+     - 2.4849
+     - 2.5893
+     - 117.8
+     - 148.6
+     - 45.5
+     - 5.48
    * - 2
-     - 2.4311
-     - 2.5288
-     - 110.2
-     - 139.5
-     - 42.3
-     - 5.52
+     - 2.4335
+     - 2.5315
+     - 110.5
+     - 139.8
+     - 42.5
+     - 5.54
    * - 3
-     - 2.3853
-     - 2.4775
-     - 104.0
-     - 131.9
-     - 39.6
+     - 2.3876
+     - 2.4801
+     - 104.4
+     - 132.2
+     - 39.8
      - 5.57
    * - 4
-     - 2.3399
-     - 2.4269
-     - 98.2
-     - 124.8
-     - 37.2
-     - 5.60
+     - 2.3420
+     - 2.4293
+     - 98.3
+     - 125.0
+     - 37.3
+     - 5.62
    * - 5
-     - 2.2976
-     - 2.3799
-     - 92.9
-     - 118.2
-     - 35.0
-     - 5.65
+     - 2.2996
+     - 2.3821
+     - 93.1
+     - 118.5
+     - 35.2
+     - 5.66
    * - 6
-     - 2.2578
-     - 2.3359
-     - 88.3
-     - 112.3
+     - 2.2598
+     - 2.3381
+     - 88.4
+     - 112.6
      - 33.1
-     - 5.70
+     - 5.69
    * - 7
-     - 2.2210
-     - 2.2952
-     - 83.9
-     - 107.0
-     - 31.3
-     - 5.74
+     - 2.2228
+     - 2.2973
+     - 84.1
+     - 107.3
+     - 31.4
+     - 5.73
 
 slow_cold
 ~~~~~~~~~
@@ -126,61 +125,61 @@ slow_cold
      - Slope at 0.9 V (MHz/V)
      - Slope spread, 0.2 to 1.0 V
    * - 0
-     - 2.4564
-     - 2.5596
-     - 143.4
-     - 129.0
-     - 35.5
-     - 7.08
+     - 2.4588
+     - 2.5622
+     - 143.7
+     - 129.4
+     - 35.6
+     - 6.99
    * - 1
-     - 2.4028
-     - 2.4992
+     - 2.4050
+     - 2.5016
      - 134.7
-     - 120.9
-     - 32.9
-     - 7.18
+     - 121.2
+     - 33.0
+     - 7.17
    * - 2
-     - 2.3516
-     - 2.4419
-     - 125.6
+     - 2.3537
+     - 2.4442
+     - 125.5
      - 113.5
-     - 30.6
-     - 7.24
+     - 30.7
+     - 7.25
    * - 3
-     - 2.3057
-     - 2.3907
-     - 118.3
-     - 106.7
-     - 28.6
-     - 7.32
+     - 2.3077
+     - 2.3929
+     - 118.1
+     - 107.0
+     - 28.7
+     - 7.30
    * - 4
-     - 2.2605
-     - 2.3405
-     - 110.9
-     - 100.2
-     - 26.7
-     - 7.41
+     - 2.2623
+     - 2.3425
+     - 111.1
+     - 100.5
+     - 26.6
+     - 7.31
    * - 5
-     - 2.2184
-     - 2.2939
-     - 105.0
-     - 95.0
-     - 25.1
-     - 7.50
+     - 2.2201
+     - 2.2959
+     - 104.9
+     - 95.2
+     - 25.2
+     - 7.45
    * - 6
-     - 2.1789
-     - 2.2504
-     - 99.1
-     - 90.3
+     - 2.1806
+     - 2.2523
+     - 99.6
+     - 89.9
      - 23.7
-     - 7.67
+     - 7.51
    * - 7
-     - 2.1422
-     - 2.2101
-     - 94.0
-     - 85.5
-     - 22.3
-     - 7.55
+     - 2.1438
+     - 2.2119
+     - 94.6
+     - 85.7
+     - 22.4
+     - 7.58
 
 fast_hot
 ~~~~~~~~
@@ -196,74 +195,74 @@ fast_hot
      - Slope at 0.9 V (MHz/V)
      - Slope spread, 0.2 to 1.0 V
    * - 0
-     - 2.6275
-     - 2.7483
-     - 116.4
-     - 181.6
-     - 65.3
-     - 4.30
+     - 2.6307
+     - 2.7519
+     - 116.7
+     - 182.1
+     - 65.5
+     - 4.29
    * - 1
-     - 2.5743
-     - 2.6879
-     - 109.4
-     - 171.0
-     - 60.9
-     - 4.32
+     - 2.5773
+     - 2.6912
+     - 109.8
+     - 171.5
+     - 61.1
+     - 4.33
    * - 2
-     - 2.5231
-     - 2.6300
-     - 103.1
-     - 161.2
-     - 57.0
-     - 4.36
+     - 2.5259
+     - 2.6331
+     - 103.3
+     - 161.8
+     - 57.2
+     - 4.35
    * - 3
-     - 2.4775
-     - 2.5787
-     - 97.6
-     - 152.8
-     - 53.7
+     - 2.4802
+     - 2.5816
+     - 97.9
+     - 153.3
+     - 53.9
      - 4.39
    * - 4
-     - 2.4320
-     - 2.5276
-     - 92.3
-     - 144.9
+     - 2.4345
+     - 2.5303
+     - 92.6
+     - 145.3
      - 50.6
-     - 4.43
+     - 4.42
    * - 5
-     - 2.3895
-     - 2.4801
-     - 87.5
-     - 137.6
-     - 47.7
+     - 2.3919
+     - 2.4827
+     - 87.8
+     - 138.0
+     - 47.8
      - 4.45
    * - 6
-     - 2.3496
-     - 2.4358
-     - 83.2
-     - 131.1
-     - 45.1
-     - 4.48
-   * - 7
-     - 2.3125
-     - 2.3946
-     - 79.4
-     - 125.1
-     - 42.8
+     - 2.3519
+     - 2.4382
+     - 83.5
+     - 131.4
+     - 45.3
      - 4.49
+   * - 7
+     - 2.3147
+     - 2.3970
+     - 79.6
+     - 125.4
+     - 42.9
+     - 4.51
 
-The bands run from 2.2210 to 2.6469 GHz at typical, 2.1422 to 2.5596 GHz at slow_cold and
-2.3126 to 2.7484 GHz at fast_hot. The smallest settled amplitude of each corner is at code 7
-and 0 V, 0.2891 V at typical, 0.3492 V at slow_cold and 0.2059 V at fast_hot. With vref at 1.34 V
-the slope peaks at a higher tune voltage than with vref at 1.2 V (near 0.6 V at fast_hot) and the slope spread is 5.5 to 5.7
-at typical, 7.1 to 7.7 at slow_cold and 4.3 to 4.5 at fast_hot, against 8.7 to 9.2 at typical
-with vref at 1.2 V. The aim of at most 5 is met at fast_hot only.
+The bands run from 2.2228 to 2.6500 GHz at typical, 2.1438 to 2.5622 GHz at slow_cold and
+2.3147 to 2.7519 GHz at fast_hot. The smallest settled amplitude of each corner is at code 7
+and 0 V, 0.2894 V at typical, 0.3493 V at slow_cold and 0.2062 V at fast_hot. With vref at 1.34 V
+the slope peaks at a higher tune voltage than with vref at 1.2 V (near 0.6 V at fast_hot), and the
+slope spread is 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold and 4.3 to 4.5 at fast_hot, against
+8.7 to 9.2 at typical with vref at 1.2 V. The aim of at most 5 is met at fast_hot only.
 
 Direction
 ---------
 
-Every curve rises over its 24 steps at every corner. The smallest step of any code is 0.43 MHz
-(slow_cold), 0.60 MHz at typical and 0.78 MHz at fast_hot. The varactor window keeps the gates
+Every curve rises over its 24 steps at every corner. The smallest step of any code is 0.46 MHz
+(slow_cold), 0.60 MHz at typical and 0.79 MHz at fast_hot. The varactor window keeps the gates
 33 mV above their capacitance minimum over the whole swing at fast_hot and tune 1.2 V (``make
 varactor-window``), so the curves cannot turn back at the top of the range.
 

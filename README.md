@@ -119,7 +119,7 @@ from it. The design review table (doc/design_review.rst) and the design failure 
 | Buffer swing at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 316.3 mVpp against 400 (drawn blocks extracted, corner crossings page) |
 | Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
-| Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.5 to 5.7 at typical, 7.1 to 7.7 at slow_cold, 4.3 to 4.5 at fast_hot |
+| Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot |
 | Supply and ground drops in the drawn assembly (design review case D1) | not simulated: the extraction holds capacitance only; about 10 to 30 mV of ground return through the blocks' rings, read off the drawing |
 
 ## Layout
