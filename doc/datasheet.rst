@@ -237,10 +237,11 @@ Tuning
 
 Frequency rises with vtune in every code, because the varactors run on their accumulation side.
 The curves come from the tuning-curve record (``make curves``, 0.05 V steps, see the tuning
-curves page, commit e2ffd70). Code 0's slope peaks near 0.5 V, at 180.2 MHz/V at typical, 174.9
-MHz/V at slow_cold (0.45 V) and 188.6 MHz/V at fast_hot (0.55 V). Over 0.2 to 1.0 V the largest
-slope is 5.5 to 5.7 times the smallest at typical, 7.1 to 7.7 times at slow_cold and 4.3 to 4.5
-times at fast_hot, so a PLL that uses that range sees its loop gain change by as much.
+curves page, commit 91f9ffb, drawn blocks extracted). Code 0's slope peaks near 0.5 V, at 180.7
+MHz/V at typical, 175.4 MHz/V at slow_cold (0.45 V) and 189.2 MHz/V at fast_hot (0.55 V). Over
+0.2 to 1.0 V the largest slope is 5.4 to 5.7 times the smallest at typical, 7.0 to 7.6 times at
+slow_cold and 4.3 to 4.5 times at fast_hot, so a PLL that uses that range sees its loop gain
+change by as much.
 
 .. image:: plot_slope.png
 
@@ -276,8 +277,8 @@ Start-up
 The envelope of the differential tank voltage after the enable edge, from a 1 mV seed at
 typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so most of the tail
 current is present within a few nanoseconds and the amplitude first reaches 80% of its final
-value about 24 ns after the edge and 90% about 40 ns after it (``make waveforms`` on commit
-e2ffd70). The rest follows the filter as it recovers from the charge shared with the tail gate
+value about 24 ns after the edge and 90% about 41 ns after it (``make waveforms`` on commit
+199a0eb, drawn blocks extracted). The rest follows the filter as it recovers from the charge shared with the tail gate
 at the edge. The startup row takes the later of the two band ends, 50.22 ns at typical.
 
 Buffer output
@@ -292,7 +293,7 @@ Layout
 
 .. image:: layout.png
 
-The assembly is 177.1 um by 281.1 um. The core (131.7 um by 166.7 um, mirror-symmetric about a
+The assembly is 177.1 um by 286.1 um. The core (131.7 um by 166.7 um, mirror-symmetric about a
 vertical axis with tankp on the left) is on top, the buffer is turned over under it on the same
 axis, and the bias block sits beside the buffer. The coil is not drawn. You connect it to the
 TopMetal2 pads at the top edge: tankp and tankn 6 um wide at x = -23 um and +23 um from the
@@ -371,6 +372,6 @@ These are not met, and each is listed in ``signoff/pending`` or printed by sign-
    * - Buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
      - 313.7 mVpp, the band bottom starting only after 172.4 ns
    * - Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim)
-     - 5.5 to 5.7 at typical, 7.1 to 7.7 at slow_cold, 4.3 to 4.5 at fast_hot
+     - 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
      - 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz

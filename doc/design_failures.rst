@@ -570,3 +570,15 @@ raised the two crossings to 411.8 and 409.8 mVpp (`make crossings CROSSINGS_BENC
 headroom"` on commit abe5b68) and the buffer row to 705.1, 766.7 and 462.3 mVpp at the three
 corners (`signoff sim signoff/hutloc.toml buffer` on a copy of commit aa7a7b2 with the longer
 loads). The outputs' common mode falls by about 16 mV.
+
+A fault build failed on the kit's PCell library
+-----------------------------------------------
+
+Once the buffer-load and mirror-diode faults were rebuilt by ``make layout``, a clean-clone CI
+run of commit 30107f3 ended at SIGNOFF FAIL for hutloc: the buffer-load fault's build stopped
+while the kit's PCell library loaded, with ``FileNotFoundError: /tmp/bondpad_code_pre.py``, and a
+fault whose build fails is no catch. Every row and the other configurations passed. Cause: the
+library writes each preprocessed module under a fixed name in the temporary folder and removes
+it after loading, so the three fault builds, which sign-off runs at once, removed each other's
+file. Fix: ``layout/drawing.py`` loads the library with a temporary folder of its own for each
+process. Six block scripts started at once then all drew their blocks.

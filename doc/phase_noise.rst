@@ -76,7 +76,8 @@ voltage of the full grid is worse than the judged ones.
 Results at 1 MHz
 ----------------
 
-``make model-records`` ran on commit ad7568a (vref 1.34 V) on Sat 26 Dec 2026, solving every code
+``make model-records`` ran on commit 91f9ffb (vref 1.34 V, the drawn core, bias block and buffer
+extracted) on Sat 26 Dec 2026 between 09:57 and 10:10 UTC, solving every code
 at every tune voltage from 0 to 1.2 V in 0.1 V steps and at its judged points. The table gives each
 code's worst estimate over all of them, with its tune voltage, and the terms of that point at
 fast_hot, all in dBc/Hz and all model estimates.
@@ -90,60 +91,60 @@ fast_hot, all in dBc/Hz and all model estimates.
      - fast_hot
      - Terms at fast_hot: Leeson, gate-bias resistors, tail
    * - 0
-     - -113.62 (0.45 V)
-     - -116.09 (0.4 V)
-     - -109.86 (0 V)
-     - -110.01, -129.71, -125.94
+     - -113.61 (0.45 V)
+     - -116.08 (0.4 V)
+     - -109.85 (0 V)
+     - -110.01, -129.67, -125.98
    * - 1
      - -113.85 (0.45 V)
-     - -116.39 (0.4 V)
+     - -116.35 (0.4 V)
      - -109.88 (0 V)
-     - -110.02, -130.18, -126.15
+     - -110.02, -130.16, -126.32
    * - 2
      - -114.07 (0.45 V)
-     - -116.64 (0.4 V)
+     - -116.65 (0.4 V)
      - -109.84 (0 V)
-     - -109.97, -130.65, -126.46
+     - -109.97, -130.64, -126.64
    * - 3
-     - -114.27 (0.45 V)
-     - -116.90 (0.4 V)
+     - -114.26 (0.45 V)
+     - -116.89 (0.4 V)
      - -109.83 (0 V)
-     - -109.95, -131.12, -126.77
+     - -109.95, -131.09, -126.90
    * - 4
-     - -114.42 (0.45 V)
-     - -117.12 (0.4 V)
-     - -109.68 (0 V)
-     - -109.79, -131.56, -127.05
+     - -114.40 (0.45 V)
+     - -117.11 (0.4 V)
+     - -109.69 (0 V)
+     - -109.79, -131.52, -127.28
    * - 5
-     - -114.58 (0.45 V)
-     - -117.38 (0.4 V)
-     - -109.63 (0 V)
-     - -109.72, -131.98, -127.48
+     - -114.59 (0.45 V)
+     - -117.37 (0.4 V)
+     - -109.62 (0 V)
+     - -109.72, -131.95, -127.54
    * - 6
-     - -114.69 (0 V)
-     - -117.61 (0.4 V)
+     - -114.68 (0 V)
+     - -117.60 (0.4 V)
      - -109.50 (0 V)
-     - -109.59, -132.40, -127.57
+     - -109.59, -132.36, -127.60
    * - 7
      - -114.78 (0 V)
      - -117.82 (0.4 V)
-     - -109.40 (0 V)
-     - -109.48, -132.77, -127.72
+     - -109.41 (0 V)
+     - -109.49, -132.74, -127.93
 
-The worst point of every corner is a judged one: -113.62 dBc/Hz at typical (code 0, 0.45 V),
--116.09 dBc/Hz at slow_cold (code 0, 0.4 V) and -109.40 dBc/Hz at fast_hot (code 7, 0 V), the
-figures of the CI model bench. Over the whole grid no other tune voltage is worse than the worst
-judged point of its code: the closest lie 0.04 dB below it at typical (code 4, 0.4 V), 0.27 dB at
-slow_cold (code 6, 0.5 V) and 0.23 dB at fast_hot (code 0, 0.1 V). The limit of -108 dBc/Hz is met
-by 1.40 dB at the worst corner, and the stretch of -115 dBc/Hz is missed at typical and fast_hot.
-The floor of the topology at each corner's worst point is -118.01, -121.01 and -115.84 dBc/Hz
+The worst point of every corner is a judged one: -113.61 dBc/Hz at typical (code 0, 0.45 V),
+-116.08 dBc/Hz at slow_cold (code 0, 0.4 V) and -109.41 dBc/Hz at fast_hot (code 7, 0 V). Over
+the whole grid no other tune voltage is worse than the worst judged point of its code: the
+closest lie 0.04 dB below it at typical (code 4, 0.4 V), 0.27 dB at slow_cold (code 7, 0.5 V)
+and 0.24 dB at fast_hot (code 0, 0.1 V). The limit of -108 dBc/Hz is met by 1.41 dB at the worst
+corner, and the stretch of -115 dBc/Hz is missed at typical and fast_hot. The floor of the
+topology at each corner's worst point is FLOORS dBc/Hz
 (typical, slow_cold, fast_hot); the design failure notes give the attempts to close the gap.
 
 Over offset
 ~~~~~~~~~~~
 
-At fast_hot, code 7 at 0 V, the estimate is -66.95 dBc/Hz at 10 kHz, -89.11 at 100 kHz, -109.40
-at 1 MHz and -129.45 at 10 MHz. Leeson's term is the largest at every offset of the record; the
-tail's term, which falls 30 dB a decade with the tail's flicker noise, comes within 1 dB of it
+At fast_hot, code 7 at 0 V, the estimate is -67.04 dBc/Hz at 10 kHz, -89.13 at 100 kHz, -109.41
+at 1 MHz and -129.46 at 10 MHz. Leeson's term is the largest at every offset of the record; the
+tail's term, which falls 30 dB a decade with the tail's flicker noise, comes within 1.3 dB of it
 at 10 kHz, and that region rests on the kit's flicker model alone. The whole record is in
 ``doc/records/phase_noise.csv``, and the datasheet plots it.

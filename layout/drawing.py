@@ -2,8 +2,11 @@
 # Hutloc layout: the drawing helpers and rule margins that every block's script shares
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -56,7 +59,17 @@ def load_kit():
     for path in (os.path.join(python, "pycell4klayout-api", "source", "python"), python):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # Load it with a temporary folder of its own
+    # The library writes each preprocessed module under a fixed name in the temporary folder and
+    # removes it, so two scripts that load it at once (the fault builds of CI) remove each other's.
+    private = tempfile.mkdtemp(prefix="hutloc-pcells-")
+    atexit.register(shutil.rmtree, private, ignore_errors=True)
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
 
 
 class Drawing:

@@ -134,8 +134,8 @@ layout` writes the blocks, the assembly and its LEF abstract into `build/gds/` a
 |---|---|---|---|
 | hutloc_core | `layout/hutloc_core.py` | 131.7 by 166.7 | Mirror-symmetric about a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the axis, with the fixed capacitors beside them, the bank switches stand on the axis above them with each bit's capacitors on both sides, and the varactors and their coupling capacitors are at the top. Each tank node joins its capacitors' top plates on a TopMetal1 spine |
 | hutloc_bias | `layout/hutloc_bias.py` | 77.2 by 84.3 | One row of devices under the 8 pF filter capacitor. The mirror diode's two 2.4 um fingers lie between two dummies, with their gates running the same way as the core tail's |
-| hutloc_buffer | `layout/hutloc_buffer.py` | 55.0 by 103.8 | Mirror-symmetric, the pair's eight fingers interdigitated A B B A, B A A B with dummies at both ends, the rsil loads side by side with a dummy outside each, and the tail below the pair |
-| hutloc_assembly | `layout/hutloc_assembly.py` | 177.1 by 281.1 | The core on top with the buffer turned over under it on the same axis and the bias block beside the buffer. The coil's ports (tankp, tankn and the centre tap on vdd) are TopMetal2 pads at the top edge, and the tank routes to them and to the buffer are mirror images |
+| hutloc_buffer | `layout/hutloc_buffer.py` | 55.0 by 108.8 | Mirror-symmetric, the pair's eight fingers interdigitated A B B A, B A A B with dummies at both ends, the rsil loads side by side with a dummy outside each, and the tail below the pair |
+| hutloc_assembly | `layout/hutloc_assembly.py` | 177.1 by 286.1 | The core on top with the buffer turned over under it on the same axis and the bias block beside the buffer. The coil's ports (tankp, tankn and the centre tap on vdd) are TopMetal2 pads at the top edge, and the tank routes to them and to the buffer are mirror images |
 
 The bank switches' strips are strapped on Metal1 alone, and every other switch finger is
 turned round, so that no two strips on opposite sides of the tank face each other across a
