@@ -77,7 +77,7 @@ Operating conditions
      - 0 to 1.2 V
    * - Process and passives
      - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
-       with res and cap wcs, where the buffer swing at the band bottom is 313.7 mVpp (see Open
+       with res and cap wcs, where the buffer swing at the band bottom is 316.3 mVpp (see Open
        items)
    * - b2 to b0, en
      - 0 or vdd, static while the oscillator runs
@@ -87,15 +87,16 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure comes from ``signoff run signoff/hutloc.toml`` in a ``make signoff`` run of commit
-e2ffd70 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole circuit
-with the drawn core extracted (capacitance only) and the tank halves, the bias block and the
-buffer as schematic, with the coil at each corner's temperature. Model figures come from the
+Every figure comes from ``signoff run signoff/hutloc.toml`` in the clean-clone CI run of commit
+c526b07 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole
+circuit with the drawn core, bias block and buffer extracted (capacitance only), the wire loads
+between them from the drawn assembly, and the tank halves as their generated model, with the
+coil at each corner's temperature. Model figures come from the
 behavioural model, whose inputs are block simulations of the same netlists at the same corner.
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
 fast_hot (ff, 1.32 V, 85 C, res and cap bcs). Mismatch figures are the range over 8 fixed-seed
-samples at typical. The en-low current and the tank balance of the earlier datasheet were not
-rerun on these netlists and are left out.
+samples at typical. The en-low current of the earlier datasheet was not rerun on these netlists
+and is left out. The tank balance at the coil's ports is in the layout section.
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +109,16 @@ rerun on these netlists and are left out.
      - Source
    * - Frequency at code 3, 0.6 V (GHz)
      - 2.36 to 2.52 typical, 2.2 to 2.7
-     - 2.44621
-     - 2.36751
-     - 2.53833
-     - transistors, extracted core
+     - 2.44866
+     - 2.36961
+     - 2.54115
+     - transistors, extracted blocks
    * - Supply current, en high (mA)
      - at most 9 at 1.2 V, 27 C
-     - 4.338
-     - 4.288
-     - 4.386
-     - transistors, extracted core, each corner's process at 1.2 V and 27 C
+     - 4.337
+     - 4.286
+     - 4.385
+     - transistors, extracted blocks, each corner's process at 1.2 V and 27 C
    * - Tail current (mA)
      -
      - 2.64
@@ -126,105 +127,105 @@ rerun on these netlists and are left out.
      - operating point of the bias block and core, tank nodes at vdd, ngspice run outside CI
    * - Lowest frequency, code 7 at 0 V (GHz)
      - at most 2.36
-     - 2.22093
-     - 2.1422
-     - 2.31252
-     - transistors, extracted core
+     - 2.2228
+     - 2.14378
+     - 2.31469
+     - transistors, extracted blocks
    * - Highest frequency, code 0 at 1.2 V (GHz)
      - at least 2.52
-     - 2.6469
-     - 2.5596
-     - 2.74835
-     - transistors, extracted core
+     - 2.64997
+     - 2.56221
+     - 2.75189
+     - transistors, extracted blocks
    * - Smallest overlap of adjacent codes (%)
      - at least 20
-     - 47.59
-     - 43.31
-     - 52.09
-     - transistors, extracted core
+     - 47.57
+     - 43.28
+     - 52.07
+     - transistors, extracted blocks
    * - Tuning under mismatch
      - as above
-     - low 2.22058 to 2.22108 GHz, high 2.64655 to 2.64713 GHz, overlap 47.41 to 47.77%
+     - low 2.22247 to 2.22305 GHz, high 2.64963 to 2.65032 GHz, overlap 47.40 to 47.73%
      -
      -
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - One-way tune span in 0.1 V steps, every code (V)
      - at least 1.2
      - 1.2
      - 1.2
      - 1.2
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - Start-up, 90% of final amplitude from the enable edge (ns)
      - at most 200
-     - 50.22
-     - 45.42
-     - 90.5
-     - transistors, extracted core, 1 mV seed
+     - 51.09
+     - 46.49
+     - 91.45
+     - transistors, extracted blocks, 1 mV seed
    * - Start-up under mismatch (ns)
      - at most 200
-     - 49.78 to 51.03
+     - 50.59 to 51.62
      -
      -
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - Tail headroom (mV)
      - at least 0
      - 227.4
-     - 93.79
+     - 93.82
      - 362.3
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - Largest voltage across two nets at 1.08 V and 1.32 V (V)
      - at most 1.6
      - 1.523, 1.534
-     - 1.562, 1.577
+     - 1.563, 1.578
      - 1.49, 1.498
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - Buffer swing into 25 fF, worst band end (mVpp)
      - at least 400
-     - 685.1
-     - 736.3
-     - 452.2
-     - transistors, extracted core
+     - 704.9
+     - 766.6
+     - 462.1
+     - transistors, extracted blocks
    * - Pushing at code 3, 0.6 V (MHz/V)
      - at most 30, typical
-     - 5.636
+     - 5.639
      -
      -
-     - transistors, extracted core
+     - transistors, extracted blocks
    * - Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz)
      - at most -108 (stretch -115)
-     - -113.62 (code 0, 0.45 V)
-     - -116.09 (code 0, 0.4 V)
-     - -109.40 (code 7, 0 V)
+     - -113.61 (code 0, 0.45 V)
+     - -116.08 (code 0, 0.4 V)
+     - -109.41 (code 7, 0 V)
      - model, an estimate
    * - Model frequency error, worst code at 0.6 V (%)
      - at most 1
-     - 0.0415
-     - 0.0364
-     - 0.0404
+     - 0.0478
+     - 0.0420
+     - 0.0458
      - model against transistors
    * - Largest tuning slope at the judged points (MHz/V)
      -
-     - 168.1
-     - 165.7
-     - 172.4
+     - 168.6
+     - 166.1
+     - 173.0
      - model
    * - Floor of the topology at the worst point: noiseless tail, 3 mA, current-limited swing (dBc/Hz)
      -
-     - -118.01
-     - -121.01
-     - -115.84
+     - -118.00
+     - -121.00
+     - -115.82
      - model
    * - vref noise that costs 1 dB at 1 MHz at the worst point (nV/rtHz)
      -
-     - 9.27
-     - 7.16
-     - 81.2
+     - 9.25
+     - 7.15
+     - 80.9
      - model
    * - iref noise that costs 1 dB at 1 MHz at the worst point (pA/rtHz)
      -
-     - 15.7
-     - 17.4
-     - 23.7
+     - 16.0
+     - 17.6
+     - 24.3
      - model
 
 Curves
@@ -251,7 +252,7 @@ Phase noise
 .. image:: plot_phase_noise.png
 
 The curve is the model's estimate at the worst corner and point (fast_hot, code 7 at 0 V), from
-the model record (``make model-records``) of commit ad7568a. It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
+the model record (``make model-records``) of commit 91f9ffb. It is Leeson's expression with the noise factor of Rael and Abidi (*Physical
 Processes of Phase Noise in Differential LC Oscillators*), whose device noise densities come
 from ngspice .noise on the biased core with its tank nodes held at their bias, plus two
 frequency-modulation terms stated apart: the thermal noise of the varactor gate-bias resistors
@@ -260,14 +261,14 @@ sensitivity to the tail current, measured on the whole circuit by a current step
 noise is left out, because in a symmetric pair it shifts no zero crossing to first order. ngspice
 has no periodic noise analysis, so no figure here is a simulated phase noise.
 
-The noise budget at the worst point, fast_hot, code 7 at 0 V (the model bench of the ``make
-signoff`` run of commit e2ffd70): -109.40 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz
-with F 7.00 (tank 2.00, pair 4.19, tail 0.81), a loaded Q of 6.02, R 91.5 ohm a side and an
-amplitude of 0.204 V; the gate-bias resistors add -132.8 dBc/Hz and the tail's AM-to-FM term
--127.7 dBc/Hz. The floor of the topology there, Leeson's term with a noiseless tail at 3 mA, the
-pair's gamma of 1.39 and the current-limited swing of 0.350 V, is -115.84 dBc/Hz. The gap is the
-pair's: its transconductance times the hot tank's resistance is only 1.15 there, so the swing
-stays well under the current-limited one. The stretch of -115 dBc/Hz is missed.
+The noise budget at the worst point, fast_hot, code 7 at 0 V (the model bench of the clean-clone
+CI run of commit c526b07): -109.41 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz with
+F 6.99 (tank 2.00, pair 4.19, tail 0.80), a loaded Q of 6.02, R 91.5 ohm a side and an amplitude
+of 0.204 V; the gate-bias resistors add -132.7 dBc/Hz and the tail's AM-to-FM term -127.9 dBc/Hz.
+The floor of the topology there, Leeson's term with a noiseless tail at 3 mA, the pair's gamma of
+1.39 and the current-limited swing of 0.350 V, is -115.82 dBc/Hz. The gap is the pair's: its
+transconductance times the hot tank's resistance is only 1.15 there, so the swing stays well
+under the current-limited one. The stretch of -115 dBc/Hz is missed.
 
 Start-up
 ~~~~~~~~
@@ -279,7 +280,7 @@ typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so mos
 current is present within a few nanoseconds and the amplitude first reaches 80% of its final
 value about 24 ns after the edge and 90% about 41 ns after it (``make waveforms`` on commit
 199a0eb, drawn blocks extracted). The rest follows the filter as it recovers from the charge shared with the tail gate
-at the edge. The startup row takes the later of the two band ends, 50.22 ns at typical.
+at the edge. The startup row takes the later of the two band ends, 51.09 ns at typical.
 
 Buffer output
 ~~~~~~~~~~~~~
@@ -309,7 +310,8 @@ Varactor side and vref
 The varactors run on their accumulation side, with vref on their gates and vtune on source,
 drain and well. On the inversion side, with vref near 0 V, the tuning reverses near both ends of
 the tune range, and keeping it one-way would need vref below vss. vref has a window, which
-``make varactor-window`` records on the extracted core at vref 1.34 V:
+``make varactor-window`` records on the extracted core at vref 1.34 V (commit e2ffd70, with the
+bias block and buffer still schematic):
 
 - Its lower bound keeps the gate-to-well voltage above the C-V curve's minimum over the whole
   swing, so the tuning cannot reverse. The minimum lies at -0.16 V at typical, -0.27 V at ss and
@@ -360,7 +362,7 @@ you need the block to draw nothing.
 Open items
 ----------
 
-These are not met, and each is listed in ``signoff/pending`` or printed by sign-off:
+These are not met, and each but the last is listed in ``signoff/pending`` or printed by sign-off:
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +370,13 @@ These are not met, and each is listed in ``signoff/pending`` or printed by sign-
    * - Item
      - Best figure
    * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
-     - -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there
+     - -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there
    * - Buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
-     - 313.7 mVpp, the band bottom starting only after 172.4 ns
+     - 316.3 mVpp, the band bottom starting only after 173.3 ns
    * - Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim)
      - 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
      - 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz
+   * - Supply and ground drops in the drawn assembly, which the capacitance-only extraction does
+       not simulate (design review case D1)
+     - about 10 to 30 mV of ground return through the blocks' rings, read off the drawing

@@ -555,6 +555,45 @@ amplitude. A fault that moves every corner's figure would have to leave the curr
 example noise added in the bias path; the mirror-diode slip was kept, since a wrong mirror ratio
 is a sizing slip of the bias block itself.
 
+Mirror-diode slip searched on the drawn bias block
+--------------------------------------------------
+
+With the bias block drawn, the mirror-diode fault patches its netlist and its layout script
+together. The search was rerun on the drawn block (``signoff sim signoff/hutloc.toml model`` at
+the three corners on copies of commit aa7a7b2 with the diode and its drawn fingers changed, each
+copy's bias block passing DRC and LVS; the planted width from the clean-clone CI run of commit
+c526b07):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode width
+     - fast_hot (dBc/Hz)
+     - typical (dBc/Hz)
+     - slow_cold (dBc/Hz)
+   * - 4.8 um (design)
+     - -109.41
+     - -113.61
+     - -116.08
+   * - 5.2 um
+     - -106.40
+     - -113.01
+     - -115.52
+   * - 5.6 um (planted)
+     - -100.27 (code 7 at 0 V, amplitude 0.088 V)
+     - -112.07
+     - -115.05
+   * - 6.0 um
+     - no solution (code 5 at 0 V, the drives never bracket an amplitude)
+     - -110.58
+     - -114.57
+
+The drawn block mirrors as its schematic does (2.519 mA of tail at typical in both, the bias
+block's own row). 5.2 um now fails the row by 1.6 dB (it gave -107.20 dBc/Hz at fast_hot in the
+search on the schematic bias block, before the wire loads were set from the assembly), and the
+planted 5.6 um fails it by 7.7 dB at fast_hot with every code at every corner solved to an
+amplitude, while 6.0 um loses fast_hot's weakest codes.
+
 Buffer swing short at two hot crossings once its pair ran in RF mode
 --------------------------------------------------------------------
 

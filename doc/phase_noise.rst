@@ -4,9 +4,9 @@ Phase noise
 Hutloc's phase noise is an estimate of its behavioural model, since ngspice has no periodic
 noise analysis. For each bank code the model solves the amplitude and frequency of the
 oscillator from block simulations at the corner: an AC run of the tank half and of the buffer
-input, the 6 fF routing load of each tank node (from the drawn assembly), and driven runs of the biased core with a
-differential sinusoid on its tank nodes, whose fundamental current gives the core's conductance
-and capacitance against amplitude. The amplitude is where the core's negative conductance
+input, the 6 fF routing load of each tank node (from the drawn assembly), and driven runs of the
+biased core with a differential sinusoid on its tank nodes, whose fundamental current gives the
+core's conductance and capacitance against amplitude. The amplitude is where the core's negative conductance
 cancels the loss, and the frequency is where the total susceptance is zero.
 
 The phase noise at an offset df is the sum of three terms:
@@ -137,7 +137,8 @@ the whole grid no other tune voltage is worse than the worst judged point of its
 closest lie 0.04 dB below it at typical (code 4, 0.4 V), 0.27 dB at slow_cold (code 7, 0.5 V)
 and 0.24 dB at fast_hot (code 0, 0.1 V). The limit of -108 dBc/Hz is met by 1.41 dB at the worst
 corner, and the stretch of -115 dBc/Hz is missed at typical and fast_hot. The floor of the
-topology at each corner's worst point is FLOORS dBc/Hz
+topology at each corner's worst point is -118.00, -121.00 and -115.82 dBc/Hz in the CI model
+bench of commit c526b07
 (typical, slow_cold, fast_hot); the design failure notes give the attempts to close the gap.
 
 Over offset

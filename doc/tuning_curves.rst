@@ -15,8 +15,8 @@ Each code runs as its own bench, curve0 to curve7, in the configuration ``record
 That configuration is of kind models and holds the sign-off corners typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and fast_hot (ff, 1.32 V, 85 C, res, cap and
 hbt bcs). It has no rows, so nothing in it is judged. Every run simulates the whole circuit with
-the drawn core extracted (capacitance only) and the tank halves, the bias block and the buffer
-as schematic. Each of the 25 points of a curve is a short transient from its own operating point
+the drawn core, bias block and buffer extracted (capacitance only) and the tank halves as their
+generated model. Each of the 25 points of a curve is a short transient from its own operating point
 with a differential kick at 0.2 ns, sized to land near the amplitude that the previous point
 settled to, as in the one-way span benches. A point runs 9.2 ns (12.2 ns for the first), carried
 on in the same run in 4 ns steps, up to 12 ns, while the peaks at the ends of its last 4 ns still

@@ -33,11 +33,12 @@ each corner with its source, the main curves and the application notes.
 
 ## Results
 
-The figures below come from `signoff run signoff/hutloc.toml` in a `make signoff` run of commit
-e2ffd70 (Sat 26 Dec 2026), with vref at 1.34 V; the clean-clone CI run named below repeats them. Every transistor bench simulates
-the whole circuit with the drawn core extracted (capacitance only) and the tank halves, the bias
-block and the buffer as schematic. Every device that carries tank current (pair, bank switches,
-varactors) is in the kit's RF mode, one instance a drawn finger, and the tank halves carry the
+The figures below come from `signoff run signoff/hutloc.toml` in the clean-clone CI run of
+commit c526b07 (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
+simulates the whole circuit with the drawn core, bias block and buffer extracted (capacitance
+only), the wire loads between them from the drawn assembly, and the tank halves as their
+generated model. Every device that carries tank current (pair, bank switches, varactors, the
+buffer's pair) is in the kit's RF mode, one instance a drawn finger, and the tank halves carry the
 coil's temperature coefficients, so each corner simulates the coil at its own temperature. The
 corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V,
 85 C), and the device limit is judged at both supply ends of each. Mismatch figures are the range
@@ -47,38 +48,38 @@ corner, judged at every code's 0 V, 0.6 V and predicted worst tune voltage.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.44621 | 2.36751 | 2.53833 | osc, transistors |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.338 | 4.288 | 4.386 | osc, transistors |
-| Lowest frequency (GHz) | at most 2.36 | 2.22093 | 2.1422 | 2.31252 | tuning, transistors |
-| Highest frequency (GHz) | at least 2.52 | 2.6469 | 2.5596 | 2.74835 | tuning, transistors |
-| Smallest adjacent-code overlap (%) | at least 20 | 47.59 | 43.31 | 52.09 | tuning, transistors |
-| Tuning, 8 mismatch samples | as above | low 2.22058 to 2.22108 GHz, high 2.64655 to 2.64713 GHz, overlap 47.41 to 47.77% | | | tuning, transistors |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.44866 | 2.36961 | 2.54115 | osc, transistors |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.337 | 4.286 | 4.385 | osc, transistors |
+| Lowest frequency (GHz) | at most 2.36 | 2.2228 | 2.14378 | 2.31469 | tuning, transistors |
+| Highest frequency (GHz) | at least 2.52 | 2.64997 | 2.56221 | 2.75189 | tuning, transistors |
+| Smallest adjacent-code overlap (%) | at least 20 | 47.57 | 43.28 | 52.07 | tuning, transistors |
+| Tuning, 8 mismatch samples | as above | low 2.22247 to 2.22305 GHz, high 2.64963 to 2.65032 GHz, overlap 47.40 to 47.73% | | | tuning, transistors |
 | One-way tune span in 0.1 V steps, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7, transistors |
-| Start-up t90 (ns) | at most 200 | 50.22 | 45.42 | 90.5 | startup, transistors |
-| Start-up t90, 8 mismatch samples (ns) | at most 200 | 49.78 to 51.03 | | | startup, transistors |
-| Tail headroom (mV) | at least 0 | 227.4 | 93.79 | 362.3 | headroom, transistors |
-| Largest voltage across two nets at 1.08 V / 1.32 V (V) | at most 1.6 | 1.523 / 1.534 | 1.562 / 1.577 | 1.49 / 1.498 | headroom, transistors |
-| Buffer swing, worst band end (mVpp) | at least 400 | 685.1 | 736.3 | 452.2 | buffer, transistors |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.636 | | | pushing, transistors |
-| Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.62 (code 0, 0.45 V) | -116.09 (code 0, 0.4 V) | -109.40 (code 7, 0 V) | model, an estimate |
-| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.62, missed | -116.09 | -109.40, missed | model, an estimate |
-| Floor of the topology at the worst point, 3 mA (dBc/Hz) | | -118.01 | -121.01 | -115.84 | model |
-| Model frequency error, worst code (%) | at most 1 | 0.0415 | 0.0364 | 0.0404 | model against transistors |
+| Start-up t90 (ns) | at most 200 | 51.09 | 46.49 | 91.45 | startup, transistors |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 50.59 to 51.62 | | | startup, transistors |
+| Tail headroom (mV) | at least 0 | 227.4 | 93.82 | 362.3 | headroom, transistors |
+| Largest voltage across two nets at 1.08 V / 1.32 V (V) | at most 1.6 | 1.523 / 1.534 | 1.563 / 1.578 | 1.49 / 1.498 | headroom, transistors |
+| Buffer swing, worst band end (mVpp) | at least 400 | 704.9 | 766.6 | 462.1 | buffer, transistors |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.639 | | | pushing, transistors |
+| Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.61 (code 0, 0.45 V) | -116.08 (code 0, 0.4 V) | -109.41 (code 7, 0 V) | model, an estimate |
+| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.61, missed | -116.08 | -109.41, missed | model, an estimate |
+| Floor of the topology at the worst point, 3 mA (dBc/Hz) | | -118.00 | -121.00 | -115.82 | model |
+| Model frequency error, worst code (%) | at most 1 | 0.0478 | 0.0420 | 0.0458 | model against transistors |
 
 The tail runs at 2.64 mA at typical (2.66 mA at slow_cold and 2.63 mA at fast_hot, operating
 points of the bias block and core with the tank nodes held at vdd, outside CI). That is the
 current that keeps the tank nodes under the device limit at ss, -40 C and 1.32 V, where the cold
 coil swings hardest. The supply current with the buffer and bias is 4.34 mA at typical. vref at
 1.34 V keeps the varactor gates 33 mV above their C-V minimum at fast_hot and tune 1.2 V and
-peaks them at 1.569 V at ss, -40 C and 1.32 V (`make varactor-window`), and costs 0.43 dB at the
-worst phase-noise point against vref at 1.2 V. At that point (fast_hot, code 7, 0 V) the model
-gives a noise factor of 7.00 (tank 2.00, pair 4.19, tail 0.81), a loaded Q of 6.02 and an
-amplitude of 0.204 V, with FM terms of -132.8 dBc/Hz (gate-bias resistors) and -127.7 dBc/Hz
-(tail). The floor of the topology there, with a noiseless tail at 3 mA, is -115.84 dBc/Hz, so
-the stretch needs the worst point within 0.84 dB of it; three attempts and the reason are in
-the design failure notes. A goal holds the phase_noise row at -109 dBc/Hz. The vref noise
-density that costs 1 dB at each corner's worst point is 9.27, 7.16 and 81.2 nV/rtHz, and the
-iref noise density 15.7, 17.4 and 23.7 pA/rtHz (typical, slow_cold, fast_hot).
+peaks them at 1.569 V at ss, -40 C and 1.32 V (`make varactor-window` on commit e2ffd70), and
+costs 0.43 dB at the worst phase-noise point against vref at 1.2 V. At that point (fast_hot,
+code 7, 0 V) the model gives a noise factor of 6.99 (tank 2.00, pair 4.19, tail 0.80), a loaded
+Q of 6.02 and an amplitude of 0.204 V, with FM terms of -132.7 dBc/Hz (gate-bias resistors) and
+-127.9 dBc/Hz (tail). The floor of the topology there, with a noiseless tail at 3 mA, is -115.82
+dBc/Hz, so the stretch needs the worst point within 0.82 dB of it; three attempts and the reason
+are in the design failure notes. A goal holds the phase_noise row at -109 dBc/Hz. The vref noise
+density that costs 1 dB at each corner's worst point is 9.25, 7.15 and 80.9 nV/rtHz, and the
+iref noise density 16.0, 17.6 and 24.3 pA/rtHz (typical, slow_cold, fast_hot).
 
 CI's time. A clean clone's `.ci/run` of commit 924d49c took 1944 s on the 8-core machine of the
 sessions before, and the same work has taken up to 1.6 times as long on another 8-core machine,
@@ -86,30 +87,36 @@ so the work since has cut CPU time: ngspice's KLU solver (16% on the tuning benc
 readings), points judged by the ends of their window and carried on in the same run only where
 they creep, start-up runs that end once their amplitude has stayed within 5% of its final value
 for 20 ns, and the model bench's codes run four at a time. On that earlier machine, clean clones
-of commits 446326d, fff4d3e and 723a69c ended with exit 0 and both configurations at SIGNOFF
-PASS in 1303 s, 1473 s and 1416 s. A clean clone's `.ci/run` of commit 73a240c with an empty HOME
-on an 8-core machine whose processor reads as AMD EPYC (Sat 26 Dec 2026) ended with exit 0 in
-761 s (626 s for the rows, 121 s for the faults), both configurations at SIGNOFF PASS, with every
-figure of the table above repeated: 12.7 minutes, so 1.6 times that is 20 minutes. hutloc passed
-25 of 25 rows and both goals, and both circuit faults were caught: buffer loads with a tenth of
-their squares gave 63.57 to 87.77 mVpp, and the mirror diode drawn 5.6 um wide gave -100.19
-dBc/Hz at fast_hot (the row fails at fast_hot only; -115.05 dBc/Hz at slow_cold). hutloc_core
-passed DRC, LVS, the balance row, the wiring goal and its layout fault. On the same machine the
-model bench alone at fast_hot (`signoff sim signoff/hutloc.toml model --corner fast_hot`, four
-codes at a time, nothing else running) took 78 s of wall time and 262 s of CPU (254 s user, 8 s
-system), 4.4 minutes of one core.
+of commits 446326d, fff4d3e and 723a69c ended with exit 0 in 1303 s, 1473 s and 1416 s. The
+later runs were on an 8-core machine whose processor reads as AMD EPYC. There a clean clone of
+commit 73a240c, with only the core drawn, took 761 s (626 s for the rows), and the model bench
+alone at fast_hot (`signoff sim signoff/hutloc.toml model --corner fast_hot`, four codes at a
+time, nothing else running) took 78 s of wall time and 262 s of CPU, 4.4 minutes of one core.
+The drawn bias block and buffer cost 24% more CPU time on the tuning bench at typical (85 s
+against 69 s, the band ends within 0.2 MHz). A clean clone's `.ci/run` of commit c526b07
+with an empty HOME (Sat 26 Dec 2026) ended with exit 0 in 1114 s (894 s for the rows, 201 s for
+the faults), all five configurations at SIGNOFF PASS: 18.6 minutes, so a machine 1.6 times
+slower would take 29.7 minutes, at the edge of the 30 that CI is allowed. hutloc passed 25 of 25
+rows and both goals, and both circuit faults were caught: buffer loads with a tenth of their
+squares gave 66.00 to 91.67 mVpp, and the mirror diode drawn 5.6 um wide gave -100.27 dBc/Hz at
+fast_hot (the row fails at fast_hot only; -112.07 at typical and -115.05 at slow_cold).
+hutloc_core passed its layout fault, and the other four configurations passed DRC, LVS, their
+rows and goals, the assembly its LEF. The first clean-clone run of these changes, of commit
+30107f3, ended at SIGNOFF FAIL because a fault build failed in the kit's PCell library (design
+failure notes).
 
-Four records were rerun on commit e2ffd70. `make crossings` runs the tuning, startup, buffer and
-headroom benches at eight corner crossings (doc/crossings.rst): every crossing meets every row
-but the buffer swing at ff, 85 C, 1.32 V with res and cap wcs. `make curves` records every code's
-tuning curve in 0.05 V steps at the three corners (doc/tuning_curves.rst): every code rises in
-every step at every corner, and the slope spread over 0.2 to 1.0 V is 4.3 to 7.7. `make
-varactor-window` records the varactor's window. `make waveforms` records the start-up envelope
-and the buffer output that the datasheet plots. `make seed10` on commit 3b94ed6 gives 50.08 ns
-from a 10 mV seed against 50.22 ns from the 1 mV seed at typical (doc/crossings.rst).
-`make model-records` ran on commit ad7568a: over every tune voltage from 0 to 1.2 V no point is
-worse than the judged ones (doc/phase_noise.rst), and the datasheet's phase-noise plot comes
-from it. The design review table (doc/design_review.rst) and the design failure notes
+The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
+runs the tuning, startup, buffer and headroom benches at eight corner crossings (commits c0029e1
+and abe5b68, doc/crossings.rst): every crossing meets every row but the buffer swing at ff,
+85 C, 1.32 V with res and cap wcs. `make curves` (commit 91f9ffb, doc/tuning_curves.rst)
+records every code's tuning curve in 0.05 V steps at the three corners: every code rises in
+every step at every corner, and the slope spread over 0.2 to 1.0 V is 4.3 to 7.6. `make seed10`
+on commit abe5b68 gives 50.99 ns from a 10 mV seed against 51.09 ns from the 1 mV seed at
+typical. `make model-records` (commit 91f9ffb, doc/phase_noise.rst) finds no tune voltage from
+0 to 1.2 V worse than the judged ones, and the datasheet's phase-noise plot comes from it. `make
+waveforms` records the start-up envelope and the buffer output that the datasheet plots. `make
+varactor-window` was last run on commit e2ffd70, before the bias block and buffer were drawn.
+The design review table (doc/design_review.rst) and the design failure notes
 (doc/design_failures.rst) record how the design got here.
 
 ## Open items
@@ -117,7 +124,7 @@ from it. The design review table (doc/design_review.rst) and the design failure 
 | Item | Best figure |
 |---|---|
 | Buffer swing at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 316.3 mVpp against 400 (drawn blocks extracted, corner crossings page) |
-| Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.40 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.84 dBc/Hz there |
+| Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
 | Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot |
 | Supply and ground drops in the drawn assembly (design review case D1) | not simulated: the extraction holds capacitance only; about 10 to 30 mV of ground return through the blocks' rings, read off the drawing |
@@ -150,17 +157,17 @@ also judges the assembly's LEF abstract.
 |---|---|---|---|---|
 | hutloc_core | Tank balance at codes 0 and 7, at most 1% | 0.0125% | 0.0116% | 0.0135% |
 | hutloc_bias | Core tail's mirrored current at 100 uA of reference, 2.35 to 2.72 mA | 2.519 mA | 2.638 mA | 2.431 mA |
-| hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 475.7 | 460.6 | 444.7 |
-| hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0242% | 0.0226% | 0.0260% |
+| hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 496.8 | 483.2 | 461.6 |
+| hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0243% | 0.0227% | 0.0260% |
 
-These come from `signoff run` of each configuration on commit d6067ec (Sat 26 Dec 2026),
+These come from `signoff run` of each configuration in the clean-clone CI run of commit c526b07,
 extracted blocks. The whole-circuit configuration, `signoff/hutloc.toml`, lists core, bias
 block and buffer as drawn leaves, so every whole-circuit bench simulates their three
 extractions. The assembly is not listed there, because sign-off would then hide the blocks
 inside it. The wire loads between the blocks in `cells/hutloc.spice` (6 fF a tank node, 4.9 fF
-on tailg, 4.1 fF on bufbias and 8.1 and 8.9 fF on the outputs) are each net's wiring in the
+on tailg, 4.1 fF on bufbias and 8.4 and 9.3 fF on the outputs) are each net's wiring in the
 assembly's extraction less what the blocks' own extractions hold, and a goal of 1030 fF on the
-assembly's wiring (1008 fF at commit d6067ec) holds them.
+assembly's wiring (1016.7 fF in that run) holds them.
 
 Each script also prints two of the kit's rules as margins of its block, which the DRC still
 judges. At commit 4bbc823 `make layout` printed these for the core. The farthest N+ area
