@@ -125,6 +125,12 @@ class Drawing:
                 y = bottom + row * (size + space)
                 self.box(cut, x, y, x + size, y + size, cell)
 
+    def metal_cuts(self, metal, x1, y1, x2, y2, cell=None):
+        """Fill a box, less the enclosures, with the cuts from a metal to the next one up."""
+        cut, size, space, below, above = CUTS[metal]
+        inset = max(below, above)
+        self.cut_array(cut, size, space, x1 + inset, y1 + inset, x2 - inset, y2 - inset, cell)
+
     def vias(self, bottom, top, x1, y1, x2, y2, cell=None):
         """Stack vias from one metal to another over a box, with each metal drawn over the box."""
         first, last = METALS.index(bottom), METALS.index(top)
@@ -135,9 +141,7 @@ class Drawing:
             w, h = max(x2 - x1, side), max(y2 - y1, side)
             self.box(metal, snap(cx - w / 2), snap(cy - h / 2), snap(cx + w / 2), snap(cy + h / 2), cell)
             if level < last:
-                cut, size, space, below, above = CUTS[metal]
-                inset = max(below, above)
-                self.cut_array(cut, size, space, x1 + inset, y1 + inset, x2 - inset, y2 - inset, cell)
+                self.metal_cuts(metal, x1, y1, x2, y2, cell)
 
     def contacts(self, base, x1, y1, x2, y2, cell=None):
         """Contacts from Activ or GatPoly up to Metal1 over a box, with both layers drawn."""

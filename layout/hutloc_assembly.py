@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CUTS, LAYERS, box_corners, draw_main, mirrored, snap  # noqa: E402
+from drawing import LAYERS, box_corners, draw_main, mirrored, snap  # noqa: E402
 
 BLOCKS = ("hutloc_core", "hutloc_bias", "hutloc_buffer")
 LAYER_NAMES = {number: name for name, (number, _) in LAYERS.items()}
@@ -119,13 +119,6 @@ def both_sides(drawing, layer, x1, y1, x2, y2):
     rect(drawing, layer, *box_corners(mirrored(box)))
 
 
-def cuts(drawing, metal, x1, y1, x2, y2):
-    """Fill a box with the cuts from a metal to the next one up."""
-    cut, size, space, below, above = CUTS[metal]
-    inset = max(below, above)
-    drawing.cut_array(cut, size, space, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-
-
 def spine_bottom(block, port):
     """Lowest point of the TopMetal1 spine that runs down from a tank port, in the block's own um."""
     layout = block.cell.layout()
@@ -171,14 +164,14 @@ def draw_assembly(drawing, folder):
 
     # Take each spine's top up to the coil's pad on TopMetal2
     for net, port in (("tankp", tankp), ("tankn", mirrored(tankp))):
-        cuts(drawing, "TopMetal1", port.left, port.bottom, port.right, port.top)
+        drawing.metal_cuts("TopMetal1", port.left, port.bottom, port.right, port.top)
         rect(drawing, "TopMetal2", port.left, port.bottom, port.right, top)
         drawing.label(net, "TopMetal2", port.left, snap(top - PAD_HEIGHT), port.right, top)
 
     # Lay the supply line above the core and put the coil's centre tap on it
     half = CENTRE_TAP / 2
     rect(drawing, "TopMetal1", trunk[0], upper[0], reach, upper[1])
-    cuts(drawing, "TopMetal1", -half, upper[0], half, upper[1])
+    drawing.metal_cuts("TopMetal1", -half, upper[0], half, upper[1])
     rect(drawing, "TopMetal2", -half, upper[0], half, top)
     drawing.label("vdd", "TopMetal2", -half, snap(top - PAD_HEIGHT), half, top)
 

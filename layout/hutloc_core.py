@@ -281,18 +281,12 @@ BANK_GATE_LEVELS = {0: 4.6, 1: 5.35, 2: 6.1}
 BANK_GATE_DROPS = {2: 7.1, 1: 7.7, 0: 8.3}
 
 
-def _bank_cuts(drawing, cell, metal, x1, y1, x2, y2):
-    cut, size, space, below, above = CUTS[metal]
-    inset = max(below, above)
-    drawing.cut_array(cut, size, space, x1 + inset, y1 + inset, x2 - inset, y2 - inset, cell)
-
-
 def _bank_stack(drawing, cell, bottom, top, x1, y1, x2, y2):
     first, last = METALS.index(bottom), METALS.index(top)
     for level in range(first, last + 1):
         drawing.box(METALS[level], x1, y1, x2, y2, cell)
         if level < last:
-            _bank_cuts(drawing, cell, METALS[level], x1, y1, x2, y2)
+            drawing.metal_cuts(METALS[level], x1, y1, x2, y2, cell)
 
 
 def _bank_stack_pair(drawing, cell, bottom, top, x1, y1, x2, y2):
@@ -320,7 +314,7 @@ def draw_bank_switches(drawing, cell):
         drawing.contacts("GatPoly", x - 0.2, 6.1, x + 0.2, 6.5, cell)
         level = BANK_GATE_LEVELS[bit]
         drawing.box("Metal1", x - 0.2, level, x + 0.2, 6.5, cell)
-        _bank_cuts(drawing, cell, "Metal1", x - 0.2, level, x + 0.2, level + 0.4)
+        drawing.metal_cuts("Metal1", x - 0.2, level, x + 0.2, level + 0.4, cell)
 
     # Gate straps and drops to the resistor rows
     for bit, level in BANK_GATE_LEVELS.items():
@@ -337,7 +331,7 @@ def draw_bank_switches(drawing, cell):
         heads = sorted(drawing.shapes_of(resistor, "Metal1"), key=lambda box: box.left)
         left, right = heads[0], heads[-1]
         for head in (left, right):
-            _bank_cuts(drawing, cell, "Metal1", head.left, row + 0.05, head.right, row + 0.45)
+            drawing.metal_cuts("Metal1", head.left, row + 0.05, head.right, row + 0.45, cell)
         drawing.box("Metal2", BANK_GATE_DROPS[bit] - 0.15, row + 0.05, right.right, row + 0.45, cell)
         x1, x2 = BANK_COLUMNS[f"b{bit}"]
         drawing.box("Metal2", min(x1, left.left), row + 0.05, max(x2, left.right) + 0.15, row + 0.45, cell)
@@ -375,7 +369,7 @@ def draw_bank_switches(drawing, cell):
             drawing.contacts("GatPoly", -left - 2.2, y - 0.52, -left - 0.5, y - 0.18, cell)
             for sign in (-1, 1):
                 x1, x2 = sorted((sign * column[0], sign * column[1]))
-                _bank_cuts(drawing, cell, "Metal1", x1, y - 0.5, x2, y - 0.2)
+                drawing.metal_cuts("Metal1", x1, y - 0.5, x2, y - 0.2, cell)
                 _bank_stack(drawing, cell, "Metal2", "Metal3", x1, y - 0.6, x2, y - 0.1)
 
         # Join drains on a Metal2 spine

@@ -3,10 +3,14 @@
 
 import argparse
 import os
+import sys
 
 import klayout.db as db
 
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drawing  # noqa: E402
+
+METALS = {name: drawing.LAYERS[name][0] for name in drawing.METALS}
 DRAWING, PIN, LABEL = 0, 2, 25
 
 # Port kinds that hold in every Hutloc block
