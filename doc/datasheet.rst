@@ -55,6 +55,10 @@ Pins
    * - outp, outn
      - CML outputs
      - To the divider, 25 fF per side
+   * - tankp, tankn
+     - coil ports
+     - TopMetal2 pads at the top edge for the two ends of the coil, whose centre tap goes to the
+       vdd pad between them
 
 Operating conditions
 --------------------

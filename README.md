@@ -192,6 +192,7 @@ drop is simulated.
 | vtune | voltage input | 0 to 1.2 V | Source, drain and n-well of both varactors |
 | b2, b1, b0 | CMOS inputs, static | 0 or vdd | Sub-band code, b2 the MSB. Code 0 is the highest band. Code 3 at 0.6 V tune is mid-band |
 | outp, outn | CML outputs | | To the divider, 25 fF per side |
+| tankp, tankn | coil ports | | TopMetal2 pads at the assembly's top edge for the two ends of the coil, whose centre tap goes to the vdd pad between them |
 
 ## Using it
 
