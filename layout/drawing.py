@@ -29,6 +29,9 @@ CUTS = {
     "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5, 0.5),
 }
 
+# Contact size and space in arrays
+CONTACT = ("Cont", 0.16, 0.2)
+
 # Smallest landing on each metal, so that a lone via meets the metal's minimum area
 MIN_SIDE = {"Metal1": 0.31, "Metal2": 0.39, "Metal3": 0.39, "Metal4": 0.39, "Metal5": 0.39,
             "TopMetal1": 1.64, "TopMetal2": 2.0}
@@ -125,6 +128,18 @@ class Drawing:
                 y = bottom + row * (size + space)
                 self.box(cut, x, y, x + size, y + size, cell)
 
+    def mirrored_cuts(self, cut, x1, y1, x2, y2, cell=None, mirror=True):
+        """Fill a box with cuts of one kind (Cont or a via layer), and its mirror image about the axis."""
+        if cut == CONTACT[0]:
+            size, space = CONTACT[1:]
+        else:
+            _, size, space, _, _ = next(entry for entry in CUTS.values() if entry[0] == cut)
+        boxes = [(x1, y1, x2, y2)]
+        if mirror:
+            boxes.append((-x2, y1, -x1, y2))
+        for box in boxes:
+            self.cut_array(cut, size, space, *[snap(value) for value in box], cell)
+
     def metal_cuts(self, metal, x1, y1, x2, y2, cell=None):
         """Fill a box, less the enclosures, with the cuts from a metal to the next one up."""
         cut, size, space, below, above = CUTS[metal]
@@ -147,7 +162,7 @@ class Drawing:
         """Contacts from Activ or GatPoly up to Metal1 over a box, with both layers drawn."""
         self.box(base, x1, y1, x2, y2, cell)
         self.box("Metal1", x1, y1, x2, y2, cell)
-        self.cut_array("Cont", 0.16, 0.2, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, cell)
+        self.cut_array(*CONTACT, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, cell)
 
     def label(self, net, layer, x1, y1, x2, y2):
         """Label a port on metal in the top cell, with its pin shape."""

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, box_corners, draw_main, mirrored, snap  # noqa: E402
+from drawing import LAYERS, box_corners, draw_main, mirrored, mirrored_boxes, snap  # noqa: E402
 
 BLOCKS = ("hutloc_core", "hutloc_bias", "hutloc_buffer")
 LAYER_NAMES = {number: name for name, (number, _) in LAYERS.items()}
@@ -115,8 +115,7 @@ def rect(drawing, layer, x1, y1, x2, y2):
 
 
 def both_sides(drawing, layer, x1, y1, x2, y2):
-    box = rect(drawing, layer, x1, y1, x2, y2)
-    rect(drawing, layer, *box_corners(mirrored(box)))
+    mirrored_boxes(drawing, drawing.top, layer, x1, y1, x2, y2)
 
 
 def spine_bottom(block, port):

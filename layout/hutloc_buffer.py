@@ -83,15 +83,7 @@ def both(drawing, layer, x1, y1, x2, y2):
 
 def cuts(drawing, metal, x1, y1, x2, y2, mirror=True):
     """Fill a box with the cuts from a metal (or Cont) to the layer above, and its mirror image."""
-    if metal == "Cont":
-        cut, size, space = "Cont", 0.16, 0.2
-    else:
-        cut, size, space, _, _ = CUTS[metal]
-    boxes = [(x1, y1, x2, y2)]
-    if mirror:
-        boxes.append((-x2, y1, -x1, y2))
-    for box in boxes:
-        drawing.cut_array(cut, size, space, *[snap(value) for value in box])
+    drawing.mirrored_cuts(metal if metal == "Cont" else CUTS[metal][0], x1, y1, x2, y2, mirror=mirror)
 
 
 def cut_column(drawing, metal, center, y1, y2, mirror=True):

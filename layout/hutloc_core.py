@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (CUTS, METALS, box_corners, draw_main, draw_ring, mirrored, mirrored_boxes,  # noqa: E402
+from drawing import (METALS, box_corners, draw_main, draw_ring, mirrored, mirrored_boxes,  # noqa: E402
                      snap)
 
 # Pair and tail
@@ -48,15 +48,7 @@ def _pair_mirror_box(x1, y1, x2, y2):
 
 def _pair_cuts(drawing, cell, cut, x1, y1, x2, y2, mirrored=True):
     """Fill a box with cuts of one kind, and its mirror image too unless told otherwise."""
-    if cut == "Cont":
-        size, space = 0.16, 0.2
-    else:
-        _, size, space, _, _ = next(entry for entry in CUTS.values() if entry[0] == cut)
-    boxes = [(x1, y1, x2, y2)]
-    if mirrored:
-        boxes.append(_pair_mirror_box(x1, y1, x2, y2))
-    for box in boxes:
-        drawing.cut_array(cut, size, space, *[snap(value) for value in box], cell)
+    drawing.mirrored_cuts(cut, x1, y1, x2, y2, cell, mirrored)
 
 
 def _pair_cut_column(drawing, cell, cut, center, y1, y2):
