@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
 from hutloc import measure  # noqa: E402
 
+
 def read_cv(path):
     """Gate voltages and capacitances of the C-V rows: frequency, gate voltage, capacitance."""
     try:
