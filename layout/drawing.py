@@ -19,6 +19,9 @@ LAYERS = {
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
+# Datatypes of a port's pin shape and its label
+PIN, LABEL = 2, 25
+
 # Cut between each metal and the next: size, space in arrays, enclosure below, enclosure above
 CUTS = {
     "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
@@ -85,8 +88,8 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(top_name)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.pin_index = {name: self.layout.layer(number[0], 2) for name, number in LAYERS.items()}
-        self.text_index = {name: self.layout.layer(number[0], 25) for name, number in LAYERS.items()}
+        self.pin_index = {name: self.layout.layer(number[0], PIN) for name, number in LAYERS.items()}
+        self.text_index = {name: self.layout.layer(number[0], LABEL) for name, number in LAYERS.items()}
 
     # Shapes
     def box(self, layer, x1, y1, x2, y2, cell=None):
@@ -181,6 +184,23 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
+
+
+def read_ports(layout, cell):
+    """{port: [(metal, pin box in database units)]} from the pin shapes and labels drawn in a cell itself."""
+    ports = {}
+    for metal in METALS:
+        number = LAYERS[metal][0]
+        pins = layout.find_layer(number, PIN)
+        boxes = [shape.bbox() for shape in cell.shapes(pins).each()] if pins is not None else []
+        labels = layout.find_layer(number, LABEL)
+        for text in cell.shapes(labels).each() if labels is not None else ():
+            point = db.Point(text.text.x, text.text.y)
+            box = next((box for box in boxes if box.contains(point)), None)
+            if box is None:
+                raise RuntimeError(f"{cell.name}: the label {text.text_string} on {metal} has no pin shape")
+            ports.setdefault(text.text_string, []).append((metal, box))
+    return ports
 
 
 def draw_ring(drawing, box, ring=1.0):

@@ -7,10 +7,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, box_corners, draw_main, mirrored, mirrored_boxes, snap  # noqa: E402
+from drawing import LAYERS, box_corners, draw_main, mirrored, mirrored_boxes, read_ports, snap  # noqa: E402
 
 BLOCKS = ("hutloc_core", "hutloc_bias", "hutloc_buffer")
-LAYER_NAMES = {number: name for name, (number, _) in LAYERS.items()}
 
 # The core stands on its own axis with the coil's pads above it. The buffer is turned upside down
 # under the core, so that its inputs face the tank spines, and the bias block is turned the same
@@ -68,24 +67,6 @@ class Block:
         return Block(self.cell, trans * self.box, ports)
 
 
-def read_ports(layout, cell):
-    """{net: [(metal, pin box)]} from the pin shapes and labels drawn in the cell itself."""
-    ports = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != 25 or info.layer not in LAYER_NAMES:
-            continue
-        pins = layout.find_layer(info.layer, 2)
-        boxes = [shape.dbox for shape in cell.shapes(pins).each()] if pins is not None else []
-        for text in cell.shapes(index).each():
-            point = db.DPoint(text.dtext.x, text.dtext.y)
-            box = next((box for box in boxes if box.contains(point)), None)
-            if box is None:
-                raise RuntimeError(f"{cell.name}: the label {text.text_string} has no pin shape")
-            ports.setdefault(text.text_string, []).append((LAYER_NAMES[info.layer], box))
-    return ports
-
-
 def load_block(drawing, name, folder):
     """Copy a block's GDS into the assembly's layout, with its ports."""
     source = db.Layout()
@@ -97,7 +78,9 @@ def load_block(drawing, name, folder):
     cell.copy_tree(top)
     if cell.name != name:
         raise RuntimeError(f"the assembly already holds a cell {name}")
-    return Block(cell, top.dbbox(), read_ports(source, top))
+    ports = {net: [(metal, box.to_dtype(source.dbu)) for metal, box in boxes]
+             for net, boxes in read_ports(source, top).items()}
+    return Block(cell, top.dbbox(), ports)
 
 
 def place(drawing, block, trans):

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import drawing  # noqa: E402
 
 METALS = {name: drawing.LAYERS[name][0] for name in drawing.METALS}
-DRAWING, PIN, LABEL = 0, 2, 25
+DRAWING = 0
 
 # Port kinds that hold in every Hutloc block
 USES = {"vdd": "POWER", "vss": "GROUND"}
@@ -38,22 +38,6 @@ def region(layout, cell, layer, datatype):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def read_pins(layout, cell):
-    """{port: [(metal, pin box)]} from the top cell's pin shapes and the labels inside them."""
-    pins = {}
-    for metal, layer in METALS.items():
-        index = layout.find_layer(layer, PIN)
-        boxes = [shape.bbox() for shape in cell.shapes(index).each()] if index is not None else []
-        index = layout.find_layer(layer, LABEL)
-        for text in cell.shapes(index).each() if index is not None else ():
-            point = db.Point(text.text.x, text.text.y)
-            box = next((box for box in boxes if box.contains(point)), None)
-            if box is None:
-                raise RuntimeError(f"the label {text.text_string} on {metal} has no pin shape")
-            pins.setdefault(text.text_string, []).append((metal, box))
-    return pins
-
-
 def pieces(area):
     """Rectangles that tile a region, for RECT statements."""
     return [polygon.bbox() for polygon in area.decompose_trapezoids_to_region().each()]
@@ -67,7 +51,7 @@ def abstract(path, name, source):
         raise RuntimeError(f"{path} holds no cell {name}")
     dbu = layout.dbu
     box = cell.bbox()
-    pins = read_pins(layout, cell)
+    pins = drawing.read_ports(layout, cell)
 
     lines = [
         f"# {name}, written by layout/lef.py from {source}",
