@@ -103,10 +103,11 @@ fast_hot (the row fails at fast_hot only; -112.07 at typical and -115.05 at slow
 hutloc_core passed its layout fault, and the other four configurations passed DRC, LVS, their
 rows and goals, the assembly its LEF. The first clean-clone run of these changes, of commit
 30107f3, ended at SIGNOFF FAIL because a fault build failed in the kit's PCell library (design
-failure notes). A last clean-clone run, of commit ca8ba8f, whose layout scripts share their cut
-helpers and draw the same geometry, ended with exit 0 in 1122 s (917 s for the rows, 185 s for
-the faults), all five configurations at SIGNOFF PASS with every figure above repeated. The
-commits after it change only the documents.
+failure notes). Clean clones of commits ca8ba8f and 40fcdf6, whose layout scripts share their
+cut, mirror and port-reading helpers and draw the same geometry, ended with exit 0 in 1122 s
+and 1042 s (830 s for the rows and 196 s for the faults in the last), all five configurations
+at SIGNOFF PASS with every figure above repeated. The commits after 40fcdf6 change only the
+documents.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at eight corner crossings (commits c0029e1
