@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tank layout plots sim test pytest signoff clean crossings seed10 curves model-records waveforms datasheet-plots varactor-window
+.PHONY: all tank layout plots sim test pytest signoff clean crossings hot-start seed10 curves model-records waveforms datasheet-plots varactor-window
 
 all: tank layout
 
@@ -76,6 +76,12 @@ crossings: tank layout
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi; \
 	echo "== every crossing ran"
+
+# Run start-up at 85 C and 1.08 V, with mismatch samples at the slowest two corners
+hot-start: tank layout
+	@mkdir -p build
+	@signoff sim records/hot_start.toml startup --samples 30 -j 8 --out build/hot-start 2>&1 \
+	  | tee build/hot-start.log; exit $${PIPESTATUS[0]}
 
 # Compare start-up from a 10 mV seed with the 1 mV seed at typical
 seed10: tank layout
