@@ -15,8 +15,19 @@ xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Filter the tail gate
 * 1.3 kohm plus the diode's 1/gm (1.6 kohm) keeps tau near 30 ns at slow_cold
 xrfilter iref filter vss rppd w=2u l=10u b=0
-* 8 pF against the tail gate's 1 pF limits the droop at enable to about 70 mV
-xcfilter filter vss cap_cmim w=73u l=73u
+* 7.3 pF in two pieces, and 7.7 pF with the kick square once enabled
+xcfilter filter vss cap_cmim w=73u l=53.7u
+xcband filter vss cap_cmim w=53.7u l=17.1u
+
+* Kick the filter at the enable edge
+* Joining the tail gate draws about 0.6 pC from the filter, and the droop would take 40 ns to
+* recover at 85 C. The square's bottom plate steps from 0 to vdd at the same edge and gives back
+* about 0.5 pC, so the gate settles within a few ns. The kick grows with vdd, so the square is
+* sized to hold the tail's overshoot at ss, -40 C and 1.32 V to a few percent.
+* 4 um pmos, which charges the square within a nanosecond at 85 C and 1.08 V
+xkickp kick enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xkickn kick enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xckick filter kick cap_cmim w=17.1u l=17.1u
 
 * Switch the tail gate
 * The gate sits near 0.65 V, where neither half alone conducts well at 1.08 V and -40 C.

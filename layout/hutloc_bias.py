@@ -11,13 +11,13 @@ from drawing import CUTS, draw_main, draw_ring, snap  # noqa: E402
 
 # Metal2 tracks above the row, under the capacitor, from the row upwards
 # filter is nearest the row, so that the drop to the capacitor's top plate crosses no other track.
-TRACK_NETS = ["filter", "iref", "tailg", "bufbias", "vdd", "vss"]
+TRACK_NETS = ["filter", "iref", "tailg", "bufbias", "vdd", "vss", "kick"]
 TRACK_BASE = 5.0
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.0
 TRACK_HALF = 0.2
 
 # Metal2 gate tracks below the row
-GATE_TRACKS = {"en": -1.2, "enb": -2.0}
+GATE_TRACKS = {"en": -1.2, "enb": -2.2}
 
 # Row of devices, with every active area from y = 0 up
 SWITCH_GAP = 0.6
@@ -32,10 +32,19 @@ DIODE_HEIGHT = 2.4
 
 # Filter parts
 FILTER_RESISTOR = {"w": "2u", "l": "10u", "b": 0}
-FILTER_SIDE = 73.0
+CAP_WIDTH = 73.0
+CAP_HEIGHT = 53.7
 PLATE = 0.6
 PLATE_BOTTOM = 4.6
 FILTER_STACK = 1.7
+
+# Kick capacitor, a square in the band under the filter capacitor beside the kick inverter, with
+# a piece of the filter capacitor filling the rest of the band
+KICK_SIDE = 17.1
+CAP_GAP = 1.0
+BRIDGE = 2.0
+TOP_BRIDGES = [45.0]
+PLATE_BRIDGES = [25.0, 45.0, 65.0]
 
 # Spacing to the ring
 RING = 1.0
@@ -105,16 +114,20 @@ class Row:
         self.drawing.box("NWell", x1, -WELL_MARGIN, x2, height + WELL_MARGIN)
 
 
-def draw_inverter(row, x):
-    """Enable inverter: the n-well tie, the pmos, then the nmos."""
+def draw_inverters(row, x):
+    """Enable and kick inverters: the n-well tie, both pmos, then both nmos."""
     well_left = x
     tie_right = row.well_tie(snap(x + WELL_MARGIN), "vdd")
-    pmos = snap(tie_right + SWITCH_GAP)
-    pmos_right = row.switch("pmos", 2, pmos, "vdd", "enb", "en")
-    well_right = snap(pmos_right + WELL_MARGIN)
-    row.well(well_left, well_right, WELL_TIE_HEIGHT)
-    nmos = snap(well_right + SWITCH_GAP)
-    return row.switch("nmos", 1, nmos, "vss", "enb", "en")
+    first = snap(tie_right + SWITCH_GAP)
+    right = row.switch("pmos", 2, first, "vdd", "enb", "en")
+    right = row.switch("pmos", 4, snap(right + SWITCH_GAP), "vdd", "kick", "enb")
+
+    # Merge the two pmos implants across the gap, which is narrower than their space rule
+    row.drawing.box("pSD", snap(first - 0.18), -0.3, snap(right + 0.18), 2.3)
+    well_right = snap(right + WELL_MARGIN)
+    row.well(well_left, well_right, 4.0)
+    right = row.switch("nmos", 1, snap(well_right + SWITCH_GAP), "vss", "enb", "en")
+    return row.switch("nmos", 2, snap(right + SWITCH_GAP), "vss", "kick", "enb")
 
 
 def draw_buffer_switch(row, x):
@@ -189,12 +202,43 @@ def draw_tail_switch(row, x):
     return well_right
 
 
-def draw_filter_capacitor(drawing, left):
-    """Place the filter capacitor above the row and return its Metal5 bottom plate."""
-    drawing.device("cmim", {"w": f"{FILTER_SIDE}u", "l": f"{FILTER_SIDE}u"}, snap(left + PLATE),
-                   snap(PLATE_BOTTOM + PLATE))
-    outer = FILTER_SIDE + 2 * PLATE
-    return db.DBox(left, PLATE_BOTTOM, snap(left + outer), snap(PLATE_BOTTOM + outer))
+def draw_capacitors(drawing, left):
+    """Place the kick square and the band's filter piece above the row and the main filter
+    capacitor over them, join their plates, and return the three Metal5 bottom plates."""
+
+    def capacitor(x, y, width, height):
+        instance = drawing.device("cmim", {"w": f"{width}u", "l": f"{height}u"}, snap(x + PLATE), snap(y + PLATE))
+        tops = drawing.shapes_of(instance, "TopMetal1")
+        if len(tops) != 1:
+            raise RuntimeError(f"the cmim PCell drew {len(tops)} top plates")
+        plate = db.DBox(x, y, snap(x + width + 2 * PLATE), snap(y + height + 2 * PLATE))
+        return plate, tops[0]
+
+    kick, kick_top = capacitor(left, PLATE_BOTTOM, KICK_SIDE, KICK_SIDE)
+    piece_width = snap(CAP_WIDTH - KICK_SIDE - 2 * PLATE - CAP_GAP)
+    piece, piece_top = capacitor(snap(kick.right + CAP_GAP), PLATE_BOTTOM, piece_width, KICK_SIDE)
+    main, main_top = capacitor(left, snap(kick.top + CAP_GAP), CAP_WIDTH, CAP_HEIGHT)
+
+    # Bridge the top plates in a few short pieces, none over the kick square's bottom plate
+    # Each um of TopMetal1 over another net's bottom plate adds to the block's wiring.
+    middle = (kick_top.bottom + kick_top.top) / 2
+    drawing.box("TopMetal1", snap(kick_top.right - BRIDGE), snap(middle - BRIDGE / 2),
+                snap(piece_top.left + BRIDGE), snap(middle + BRIDGE / 2))
+    for x in TOP_BRIDGES:
+        drawing.box("TopMetal1", x, snap(piece_top.top - BRIDGE), snap(x + BRIDGE), snap(main_top.bottom + BRIDGE))
+
+    # Tie the main bottom plate to the band's, which the vss track reaches
+    for x in PLATE_BRIDGES:
+        drawing.box("Metal5", x, snap(piece.top - BRIDGE), snap(x + BRIDGE), snap(main.bottom + BRIDGE))
+    return piece, kick, main
+
+
+def draw_kick_drop(row, plate):
+    """Take the kick track up to the square's bottom plate."""
+    y = row.track_y("kick")
+    x1 = snap(plate.center().x - 1.0)
+    row.drawing.vias("Metal2", "Metal5", x1, snap(y - TRACK_HALF), snap(x1 + 2.0), snap(y + TRACK_HALF))
+    row.taps["kick"].append((x1, snap(x1 + 2.0)))
 
 
 def draw_filter_drop(row, x, plate):
@@ -244,21 +288,23 @@ def draw_bias(drawing):
     row = Row(drawing)
 
     # Place the row from the left
-    x = draw_inverter(row, 0.0)
+    x = draw_inverters(row, 0.0)
     x = draw_buffer_switch(row, snap(x + GROUP_GAP))
     x = draw_diode(row, snap(x + GROUP_GAP))
     x = draw_resistor(row, snap(x + 1.5))
     x = draw_tail_switch(row, snap(x + GROUP_GAP))
 
-    # Place the capacitor over the tracks and drop its top plate beside the row
-    plate = draw_filter_capacitor(drawing, snap(-RING_GAP_LEFT + RING_GAP))
+    # Place the capacitors over the tracks, drop the top plate beside the row and take the kick
+    # track up to the square
+    plate, kick, main = draw_capacitors(drawing, snap(-RING_GAP_LEFT + RING_GAP))
     draw_filter_drop(row, snap(x + 1.2), plate)
+    draw_kick_drop(row, kick)
 
     # Ring the block
     left = snap(-RING_GAP_LEFT - RING)
     bottom = snap(min(GATE_TRACKS.values()) - TRACK_HALF - RING_GAP_BOTTOM - RING)
     right = snap(plate.right + RING_GAP + RING)
-    top = snap(plate.top + RING_GAP + RING)
+    top = snap(main.top + RING_GAP + RING)
     outline = db.DBox(left, bottom, right, top)
     draw_ring(drawing, outline, RING)
 
