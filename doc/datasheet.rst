@@ -82,7 +82,8 @@ Operating conditions
    * - Process and passives
      - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
        with res and cap wcs, where the buffer swing at the band bottom is 316.3 mVpp (see Open
-       items)
+       items). Start-up alone was also run at 1.08 V and 85 C with wcs passives at ss, tt and
+       ff, where it holds, and under mismatch at ss and tt
    * - b2 to b0, en
      - 0 or vdd, static while the oscillator runs
    * - Load
@@ -280,11 +281,12 @@ Start-up
 .. image:: plot_startup.png
 
 The envelope of the differential tank voltage after the enable edge, from a 1 mV seed at
-typical, code 3 and 0.6 V. The bias filter stays charged while en is low, so most of the tail
-current is present within a few nanoseconds and the amplitude first reaches 80% of its final
-value about 24 ns after the edge and 90% about 41 ns after it (``make waveforms`` on commit
-199a0eb, drawn blocks extracted). The rest follows the filter as it recovers from the charge shared with the tail gate
-at the edge. The startup row takes the later of the two band ends, 51.09 ns at typical.
+typical, code 3 and 0.6 V. The bias filter stays charged while en is low, and at the edge a
+0.44 pF capacitor driven from the enable returns the charge that the tail gate takes from the
+filter, so the tail current is back within a few nanoseconds. The amplitude first reaches 80% of
+its final value about 14 ns after the edge and 90% about 15 ns after it (``make waveforms`` on
+commit 5107e08, drawn blocks extracted). The startup row takes the later of the two band ends,
+23.36 ns at typical.
 
 Buffer output
 ~~~~~~~~~~~~~
@@ -376,11 +378,14 @@ These are not met, and each but the last is listed in ``signoff/pending`` or pri
    * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
      - -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there
    * - Buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
-     - 316.3 mVpp, the band bottom starting only after 173.3 ns
+     - 316.3 mVpp, the band bottom starting after 75.07 ns
    * - Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim)
      - 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests
      - 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz
+   * - Start-up from a 10 mV seed against the 1 mV seed, at most 5 ns apart (*Design review of the
+       Hutloc plan*, case R1)
+     - 6.53 ns at typical (16.83 against 23.36 ns)
    * - Supply and ground drops in the drawn assembly, which the capacitance-only extraction does
        not simulate (design review case D1)
      - about 10 to 30 mV of ground return through the blocks' rings, read off the drawing

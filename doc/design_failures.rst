@@ -621,3 +621,33 @@ library writes each preprocessed module under a fixed name in the temporary fold
 it after loading, so the three fault builds, which sign-off runs at once, removed each other's
 file. Fix: ``layout/drawing.py`` loads the library with a temporary folder of its own for each
 process. Six block scripts started at once then all drew their blocks.
+
+Start-up slow at 85 C and 1.08 V
+--------------------------------
+
+Start-up had been run at the three sign-off corners and the eight corner crossings, none of which
+pairs 85 C with 1.08 V and worst-case passives. There, with the drawn blocks extracted,
+``signoff sim records/hot_start.toml startup`` on commit a1b6d61 gave 174.2 ns at ss with res,
+cap and hbt wcs, and at tt and ff with res and cap wcs the band bottom had not started by the end
+of the bench's 200 ns run (16.9 mV at tt against 0.130 V settled, and 33% of the settled amplitude
+at ff). Of 30 fixed-seed mismatch samples at ss, 28 gave 147.1 to 186.5 ns and two reached only
+89% and 81% of their settled amplitude by 200 ns. Cause: while en is low the tail gate sits at
+0 V, and joining it to the bias filter at the enable edge drew about 0.6 pC from the filter. The
+filter drooped 50 to 65 mV and recovered with a time constant near 40 ns at 85 C, where the
+filter resistor and the diode's 1/gm are both at their highest. At the band bottom the pair
+only just covers the hot tank's loss, so the 1 mV seed decayed about 50-fold before the tail
+current had come back, and grew slowly after it. Fix: a second enable inverter steps the bottom
+plate of a 0.44 pF cap_cmim square on the filter from 0 to vdd at the same edge, which returns
+about 0.5 pC. With the bias block as schematic, the tail gate then sits within -5 to +15 mV of
+its final value 5 ns after the edge at each of the three sign-off corners, the three hot corners
+and ss, -40 C, 1.32 V, against -50 to -125 mV before. The kick grows with vdd while the charge
+that the gate takes does not, so a larger square was turned down: at 0.55 pF the band top's
+amplitude overshot its settled value by 11.9% at ss, -40 C, 1.32 V, where the device limit binds,
+against 4.0% at 0.44 pF. The square's bottom plate first lay in a 73 um strip beside the filter
+capacitor, which put 24 fF of wiring on the kick net and took the assembly to 1048.5 fF against
+its wiring goal of 1030 fF. The square, one bridge between top plates and a 1.0 um pitch for the
+bias block's tracks bring it to 1028.88 fF. ``make hot-start`` on commit 72aed48, with the drawn
+blocks extracted, then gave 102.4, 131.3 and 117.5 ns at ss, tt and ff, and 90.58 to 120.7 ns
+over the 30 samples at ss. One sample at tt was refused because its settled run still grew at
+65 ns, the end of that run. The settled run now goes on to 105 ns, and on the tree of commit e8a870b the 30
+samples at tt gave 111.2 to 167.5 ns.

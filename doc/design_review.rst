@@ -424,3 +424,9 @@ which concern work that has not been built yet.
        their extra wiring only filters them. Bringing both out at the core's left edge beside
        b2 to b0 would shorten the routes.
      - The assembly's wiring goal in signoff/hutloc_assembly.toml.
+   * - E1
+     - At 85 C and 1.08 V with wcs passives, the filter's 40 ns droop recovery took start-up past
+       200 ns.
+     - high
+     - A 0.44 pF capacitor kicked from the enable returns the tail gate's charge.
+     - make hot-start.

@@ -6,8 +6,9 @@ A three-bit cap_cmim bank selects one of eight sub-bands and an AC-coupled PMOS 
 tunes within it. The varactors run on their accumulation side, so frequency rises with vtune.
 A CML buffer, AC-coupled from the tank, drives a divider input of 25 fF per side. The bias
 block mirrors a 100 uA reference into a tail of 2.64 mA (typical) through an RC noise filter that stays
-charged while the block is disabled, so most of the tail current returns within a few
-nanoseconds of the enable edge.
+charged while the block is disabled. At the enable edge a small capacitor on the filter, driven
+from the enable, returns the charge that the tail gate takes, so the tail current is back within
+a few nanoseconds.
 
 ```
                  vdd (centre tap)
@@ -111,11 +112,14 @@ documents.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at eight corner crossings (commits c0029e1
-and abe5b68, doc/crossings.rst): every crossing meets every row but the buffer swing at ff,
-85 C, 1.32 V with res and cap wcs. `make curves` (commit 91f9ffb, doc/tuning_curves.rst)
+and abe5b68, startup on commit e8a870b, doc/crossings.rst): every crossing meets every row but
+the buffer swing at ff, 85 C, 1.32 V with res and cap wcs. `make hot-start` runs start-up at
+1.08 V and 85 C with wcs passives (commits 72aed48 and e8a870b, the same page): 102.4, 131.6 and
+117.5 ns at ss, tt and ff, and 90.58 to 120.7 ns at ss and 111.2 to 167.5 ns at tt over 30
+mismatch samples each. `make curves` (commit 91f9ffb, doc/tuning_curves.rst)
 records every code's tuning curve in 0.05 V steps at the three corners: every code rises in
 every step at every corner, and the slope spread over 0.2 to 1.0 V is 4.3 to 7.6. `make seed10`
-on commit abe5b68 gives 50.99 ns from a 10 mV seed against 51.09 ns from the 1 mV seed at
+on commit e8a870b gives 16.83 ns from a 10 mV seed against 23.36 ns from the 1 mV seed at
 typical. `make model-records` (commit 91f9ffb, doc/phase_noise.rst) finds no tune voltage from
 0 to 1.2 V worse than the judged ones, and the datasheet's phase-noise plot comes from it. `make
 waveforms` records the start-up envelope and the buffer output that the datasheet plots. `make
@@ -131,6 +135,7 @@ The design review table (doc/design_review.rst) and the design failure notes
 | Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
 | Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot |
+| Start-up from a 10 mV seed against the 1 mV seed, at most 5 ns apart (*Design review of the Hutloc plan*, case R1; project item in `signoff/pending`) | 6.53 ns at typical (16.83 against 23.36 ns, drawn blocks extracted) |
 | Supply and ground drops in the drawn assembly (design review case D1) | not simulated: the extraction holds capacitance only; about 10 to 30 mV of ground return through the blocks' rings, read off the drawing |
 
 ## Layout
@@ -144,7 +149,7 @@ layout` writes the blocks, the assembly and its LEF abstract into `build/gds/` a
 | Block | Script | Size (um) | Drawn as |
 |---|---|---|---|
 | hutloc_core | `layout/hutloc_core.py` | 131.7 by 166.7 | Mirror-symmetric about a vertical axis with tankp on the left. The pair and the split tail sit at the bottom of the axis, with the fixed capacitors beside them, the bank switches stand on the axis above them with each bit's capacitors on both sides, and the varactors and their coupling capacitors are at the top. Each tank node joins its capacitors' top plates on a TopMetal1 spine |
-| hutloc_bias | `layout/hutloc_bias.py` | 77.2 by 84.3 | One row of devices under the 8 pF filter capacitor. The mirror diode's two 2.4 um fingers lie between two dummies, with their gates running the same way as the core tail's |
+| hutloc_bias | `layout/hutloc_bias.py` | 77.2 by 84.5 | One row of devices under the filter capacitor (7.3 pF in two pieces). The kick capacitor, a 17.1 um square, sits in the corner above the enable and kick inverters. The mirror diode's two 2.4 um fingers lie between two dummies, with their gates running the same way as the core tail's |
 | hutloc_buffer | `layout/hutloc_buffer.py` | 55.0 by 108.8 | Mirror-symmetric, the pair's eight fingers interdigitated A B B A, B A A B with dummies at both ends, the rsil loads side by side with a dummy outside each, and the tail below the pair |
 | hutloc_assembly | `layout/hutloc_assembly.py` | 177.1 by 286.1 | The core on top with the buffer turned over under it on the same axis and the bias block beside the buffer. The coil's ports (tankp, tankn and the centre tap on vdd) are TopMetal2 pads at the top edge, and the tank routes to them and to the buffer are mirror images |
 
@@ -214,6 +219,7 @@ list, `signoff/pending`.
 | `make layout` | Draws the core, the bias block, the buffer and the assembly into `build/gds/`, writes the assembly's LEF into `build/lef/`, and prints each block's LU.b and wide-line margins |
 | `make plots` | Plots the drawn assembly into `doc/layout.png` |
 | `make crossings` | Runs the shortest bench of each block at the eight corner crossings, four runs at a time, outside CI |
+| `make hot-start` | Runs start-up at 1.08 V and 85 C at ss, tt and ff with wcs passives, and 30 mismatch samples at ss and tt there, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 | `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
 | `make varactor-window` | Records the varactor's C-V minimum and the gate swing at both bounds of vref's window (fast_hot at tune 1.2 V, ss at -40 C and 1.32 V at tune 0), and typical, outside CI |
@@ -232,6 +238,6 @@ list, `signoff/pending`.
 | `hutloc/` | `inductor.py` (the reference paper's formulas), `tank.py` (ladder fit and netlist writer), `measure.py` (waveform measurements), `model.py` (the behavioural model: describing-function solve, Leeson and Rael-Abidi) |
 | `layout/` | One script a drawn block (`hutloc_core.py`, `hutloc_bias.py`, `hutloc_buffer.py`) and the assembly's (`hutloc_assembly.py`), their shared helpers and rule margins in `drawing.py`, `lef.py`, which writes a block's LEF abstract from its GDS, and `plot.py` |
 | `signoff/` | `hutloc.toml` (every row, with the drawn core, bias block and buffer extracted), `hutloc_core.toml`, `hutloc_bias.toml`, `hutloc_buffer.toml` and `hutloc_assembly.toml` (DRC, LVS and one row of each drawn block, and the assembly's LEF), the locked copies `hutloc.limits.toml`, `hutloc_core.limits.toml` and `hutloc_drawn.limits.toml` (the corners of the other drawn blocks), and `pending` |
-| `records/` | Configurations and scripts of the runs kept outside CI: the corner crossings, the 10 mV seed, the tuning curves, the model over the full grid, the datasheet's waveforms, and `plots.py`, which draws the datasheet's curves |
+| `records/` | Configurations and scripts of the runs kept outside CI: the corner crossings, start-up at 85 C and 1.08 V, the 10 mV seed, the tuning curves, the model over the full grid, the datasheet's waveforms, and `plots.py`, which draws the datasheet's curves |
 | `tests/` | pytest for the generator, the measurements, the model and the layout's rule margins, `cases/` with the model's test inputs, and `faults/`, the three planted faults |
 | `doc/` | The datasheet, the design review table, the design failure notes, the record pages (corner crossings, tuning curves, phase noise), `records/` with the records' values, and the plots |
