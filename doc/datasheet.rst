@@ -93,7 +93,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/hutloc.toml`` in the clean-clone CI run of commit
-c526b07 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole
+6d337a7 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole
 circuit with the drawn core, bias block and buffer extracted (capacitance only), the wire loads
 between them from the drawn assembly, and the tank halves as their generated model, with the
 coil at each corner's temperature. Model figures come from the
@@ -114,15 +114,15 @@ and is left out. The tank balance at the coil's ports is in the layout section.
      - Source
    * - Frequency at code 3, 0.6 V (GHz)
      - 2.36 to 2.52 typical, 2.2 to 2.7
-     - 2.44866
-     - 2.36961
-     - 2.54115
+     - 2.44869
+     - 2.36962
+     - 2.54119
      - transistors, extracted blocks
    * - Supply current, en high (mA)
      - at most 9 at 1.2 V, 27 C
-     - 4.337
-     - 4.286
-     - 4.385
+     - 4.346
+     - 4.302
+     - 4.389
      - transistors, extracted blocks, each corner's process at 1.2 V and 27 C
    * - Tail current (mA)
      -
@@ -139,7 +139,7 @@ and is left out. The tank balance at the coil's ports is in the layout section.
    * - Highest frequency, code 0 at 1.2 V (GHz)
      - at least 2.52
      - 2.64997
-     - 2.56221
+     - 2.56223
      - 2.75189
      - transistors, extracted blocks
    * - Smallest overlap of adjacent codes (%)
@@ -150,7 +150,7 @@ and is left out. The tank balance at the coil's ports is in the layout section.
      - transistors, extracted blocks
    * - Tuning under mismatch
      - as above
-     - low 2.22247 to 2.22305 GHz, high 2.64963 to 2.65032 GHz, overlap 47.40 to 47.73%
+     - low 2.22237 to 2.22325 GHz, high 2.64954 to 2.65052 GHz, overlap 47.38 to 47.71%
      -
      -
      - transistors, extracted blocks
@@ -162,13 +162,13 @@ and is left out. The tank balance at the coil's ports is in the layout section.
      - transistors, extracted blocks
    * - Start-up, 90% of final amplitude from the enable edge (ns)
      - at most 200
-     - 51.09
-     - 46.49
-     - 91.45
+     - 23.36
+     - 20.53
+     - 48.3
      - transistors, extracted blocks, 1 mV seed
    * - Start-up under mismatch (ns)
      - at most 200
-     - 50.59 to 51.62
+     - 22.44 to 23.55
      -
      -
      - transistors, extracted blocks
@@ -192,27 +192,27 @@ and is left out. The tank balance at the coil's ports is in the layout section.
      - transistors, extracted blocks
    * - Pushing at code 3, 0.6 V (MHz/V)
      - at most 30, typical
-     - 5.639
+     - 5.663
      -
      -
      - transistors, extracted blocks
    * - Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz)
      - at most -108 (stretch -115)
      - -113.61 (code 0, 0.45 V)
-     - -116.08 (code 0, 0.4 V)
+     - -116.07 (code 0, 0.4 V)
      - -109.41 (code 7, 0 V)
      - model, an estimate
    * - Model frequency error, worst code at 0.6 V (%)
      - at most 1
-     - 0.0478
-     - 0.0420
-     - 0.0458
+     - 0.0480
+     - 0.0412
+     - 0.0457
      - model against transistors
    * - Largest tuning slope at the judged points (MHz/V)
      -
      - 168.6
      - 166.1
-     - 173.0
+     - 173.1
      - model
    * - Floor of the topology at the worst point: noiseless tail, 3 mA, current-limited swing (dBc/Hz)
      -
@@ -222,15 +222,15 @@ and is left out. The tank balance at the coil's ports is in the layout section.
      - model
    * - vref noise that costs 1 dB at 1 MHz at the worst point (nV/rtHz)
      -
-     - 9.25
-     - 7.15
+     - 9.24
+     - 7.16
      - 80.9
      - model
    * - iref noise that costs 1 dB at 1 MHz at the worst point (pA/rtHz)
      -
-     - 16.0
-     - 17.6
-     - 24.3
+     - 16.3
+     - 17.0
+     - 24.4
      - model
 
 Curves
@@ -267,9 +267,9 @@ noise is left out, because in a symmetric pair it shifts no zero crossing to fir
 has no periodic noise analysis, so no figure here is a simulated phase noise.
 
 The noise budget at the worst point, fast_hot, code 7 at 0 V (the model bench of the clean-clone
-CI run of commit c526b07): -109.41 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz with
+CI run of commit 6d337a7): -109.41 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz with
 F 6.99 (tank 2.00, pair 4.19, tail 0.80), a loaded Q of 6.02, R 91.5 ohm a side and an amplitude
-of 0.204 V; the gate-bias resistors add -132.7 dBc/Hz and the tail's AM-to-FM term -127.9 dBc/Hz.
+of 0.204 V; the gate-bias resistors add -132.7 dBc/Hz and the tail's AM-to-FM term -128.0 dBc/Hz.
 The floor of the topology there, Leeson's term with a noiseless tail at 3 mA, the pair's gamma of
 1.39 and the current-limited swing of 0.350 V, is -115.82 dBc/Hz. The gap is the pair's: its
 transconductance times the hot tank's resistance is only 1.15 there, so the swing stays well

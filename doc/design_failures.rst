@@ -650,4 +650,6 @@ bias block's tracks bring it to 1028.88 fF. ``make hot-start`` on commit 72aed48
 blocks extracted, then gave 102.4, 131.3 and 117.5 ns at ss, tt and ff, and 90.58 to 120.7 ns
 over the 30 samples at ss. One sample at tt was refused because its settled run still grew at
 65 ns, the end of that run. The settled run now goes on to 105 ns, and on the tree of commit e8a870b the 30
-samples at tt gave 111.2 to 167.5 ns.
+samples at tt gave 111.2 to 167.5 ns. In the clean-clone CI run of commit 6d337a7 the startup row
+reads 23.36, 20.53 and 48.3 ns at typical, slow_cold and fast_hot, against 51.09, 46.49 and
+91.45 ns before the kick.

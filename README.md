@@ -35,7 +35,7 @@ each corner with its source, the main curves and the application notes.
 ## Results
 
 The figures below come from `signoff run signoff/hutloc.toml` in the clean-clone CI run of
-commit c526b07 (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
+commit 6d337a7 (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
 simulates the whole circuit with the drawn core, bias block and buffer extracted (capacitance
 only), the wire loads between them from the drawn assembly, and the tank halves as their
 generated model. Every device that carries tank current (pair, bank switches, varactors, the
@@ -49,38 +49,38 @@ corner, judged at every code's 0 V, 0.6 V and predicted worst tune voltage.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.44866 | 2.36961 | 2.54115 | osc, transistors |
-| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.337 | 4.286 | 4.385 | osc, transistors |
+| Oscillation at code 3, 0.6 V (GHz) | 2.36 to 2.52 typical, 2.2 to 2.7 | 2.44869 | 2.36962 | 2.54119 | osc, transistors |
+| Supply current at 1.2 V, 27 C (mA) | at most 9 | 4.346 | 4.302 | 4.389 | osc, transistors |
 | Lowest frequency (GHz) | at most 2.36 | 2.2228 | 2.14378 | 2.31469 | tuning, transistors |
-| Highest frequency (GHz) | at least 2.52 | 2.64997 | 2.56221 | 2.75189 | tuning, transistors |
+| Highest frequency (GHz) | at least 2.52 | 2.64997 | 2.56223 | 2.75189 | tuning, transistors |
 | Smallest adjacent-code overlap (%) | at least 20 | 47.57 | 43.28 | 52.07 | tuning, transistors |
-| Tuning, 8 mismatch samples | as above | low 2.22247 to 2.22305 GHz, high 2.64963 to 2.65032 GHz, overlap 47.40 to 47.73% | | | tuning, transistors |
+| Tuning, 8 mismatch samples | as above | low 2.22237 to 2.22325 GHz, high 2.64954 to 2.65052 GHz, overlap 47.38 to 47.71% | | | tuning, transistors |
 | One-way tune span in 0.1 V steps, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7, transistors |
-| Start-up t90 (ns) | at most 200 | 51.09 | 46.49 | 91.45 | startup, transistors |
-| Start-up t90, 8 mismatch samples (ns) | at most 200 | 50.59 to 51.62 | | | startup, transistors |
+| Start-up t90 (ns) | at most 200 | 23.36 | 20.53 | 48.3 | startup, transistors |
+| Start-up t90, 8 mismatch samples (ns) | at most 200 | 22.44 to 23.55 | | | startup, transistors |
 | Tail headroom (mV) | at least 0 | 227.4 | 93.82 | 362.3 | headroom, transistors |
 | Largest voltage across two nets at 1.08 V / 1.32 V (V) | at most 1.6 | 1.523 / 1.534 | 1.563 / 1.578 | 1.49 / 1.498 | headroom, transistors |
 | Buffer swing, worst band end (mVpp) | at least 400 | 704.9 | 766.6 | 462.1 | buffer, transistors |
-| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.639 | | | pushing, transistors |
-| Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.61 (code 0, 0.45 V) | -116.08 (code 0, 0.4 V) | -109.41 (code 7, 0 V) | model, an estimate |
-| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.61, missed | -116.08 | -109.41, missed | model, an estimate |
+| Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.663 | | | pushing, transistors |
+| Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.61 (code 0, 0.45 V) | -116.07 (code 0, 0.4 V) | -109.41 (code 7, 0 V) | model, an estimate |
+| Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.61, missed | -116.07 | -109.41, missed | model, an estimate |
 | Floor of the topology at the worst point, 3 mA (dBc/Hz) | | -118.00 | -121.00 | -115.82 | model |
-| Model frequency error, worst code (%) | at most 1 | 0.0478 | 0.0420 | 0.0458 | model against transistors |
+| Model frequency error, worst code (%) | at most 1 | 0.0480 | 0.0412 | 0.0457 | model against transistors |
 
 The tail runs at 2.64 mA at typical (2.66 mA at slow_cold and 2.63 mA at fast_hot, operating
 points of the bias block and core with the tank nodes held at vdd, outside CI). That is the
 current that keeps the tank nodes under the device limit at ss, -40 C and 1.32 V, where the cold
-coil swings hardest. The supply current with the buffer and bias is 4.34 mA at typical. vref at
+coil swings hardest. The supply current with the buffer and bias is 4.35 mA at typical. vref at
 1.34 V keeps the varactor gates 33 mV above their C-V minimum at fast_hot and tune 1.2 V and
 peaks them at 1.569 V at ss, -40 C and 1.32 V (`make varactor-window` on commit e2ffd70), and
 costs 0.43 dB at the worst phase-noise point against vref at 1.2 V. At that point (fast_hot,
 code 7, 0 V) the model gives a noise factor of 6.99 (tank 2.00, pair 4.19, tail 0.80), a loaded
 Q of 6.02 and an amplitude of 0.204 V, with FM terms of -132.7 dBc/Hz (gate-bias resistors) and
--127.9 dBc/Hz (tail). The floor of the topology there, with a noiseless tail at 3 mA, is -115.82
+-128.0 dBc/Hz (tail). The floor of the topology there, with a noiseless tail at 3 mA, is -115.82
 dBc/Hz, so the stretch needs the worst point within 0.82 dB of it; three attempts and the reason
 are in the design failure notes. A goal holds the phase_noise row at -109 dBc/Hz. The vref noise
-density that costs 1 dB at each corner's worst point is 9.25, 7.15 and 80.9 nV/rtHz, and the
-iref noise density 16.0, 17.6 and 24.3 pA/rtHz (typical, slow_cold, fast_hot).
+density that costs 1 dB at each corner's worst point is 9.24, 7.16 and 80.9 nV/rtHz, and the
+iref noise density 16.3, 17.0 and 24.4 pA/rtHz (typical, slow_cold, fast_hot).
 
 CI's time. A clean clone's `.ci/run` of commit 924d49c took 1944 s on the 8-core machine of the
 sessions before, and the same work has taken up to 1.6 times as long on another 8-core machine,
@@ -94,20 +94,21 @@ commit 73a240c, with only the core drawn, took 761 s (626 s for the rows), and t
 alone at fast_hot (`signoff sim signoff/hutloc.toml model --corner fast_hot`, four codes at a
 time, nothing else running) took 78 s of wall time and 262 s of CPU, 4.4 minutes of one core.
 The drawn bias block and buffer cost 24% more CPU time on the tuning bench at typical (85 s
-against 69 s, the band ends within 0.2 MHz). A clean clone's `.ci/run` of commit c526b07
-with an empty HOME (Sat 26 Dec 2026) ended with exit 0 in 1114 s (894 s for the rows, 201 s for
-the faults), all five configurations at SIGNOFF PASS: 18.6 minutes, so a machine 1.6 times
-slower would take 29.7 minutes, at the edge of the 30 that CI is allowed. hutloc passed 25 of 25
+against 69 s, the band ends within 0.2 MHz). Clean clones' `.ci/run` of commits c526b07,
+ca8ba8f and 40fcdf6 with an empty HOME ended with exit 0 in 1114 s, 1122 s and 1042 s there,
+all five configurations at SIGNOFF PASS. The latest run was on a slower 8-core machine, whose processor also reads as
+AMD EPYC: there the model bench alone at fast_hot took 149 s of wall time and 476 s of CPU on
+commit 6d337a7, against 78 s and 262 s above. A clean clone's `.ci/run` of commit 6d337a7 with
+an empty HOME (Sat 26 Dec 2026) ended with exit 0 in 1370 s (1110 s for the rows, 237 s for the
+faults), all five configurations at SIGNOFF PASS: 22.8 minutes, so a machine 1.6 times slower
+than that one would take about 36 minutes, past the 30 that CI aims at. hutloc passed 25 of 25
 rows and both goals, and both circuit faults were caught: buffer loads with a tenth of their
 squares gave 66.00 to 91.67 mVpp, and the mirror diode drawn 5.6 um wide gave -100.27 dBc/Hz at
-fast_hot (the row fails at fast_hot only; -112.07 at typical and -115.05 at slow_cold).
+fast_hot (the row fails at fast_hot only; -112.05 at typical and -115.05 at slow_cold).
 hutloc_core passed its layout fault, and the other four configurations passed DRC, LVS, their
-rows and goals, the assembly its LEF. The first clean-clone run of these changes, of commit
-30107f3, ended at SIGNOFF FAIL because a fault build failed in the kit's PCell library (design
-failure notes). Clean clones of commits ca8ba8f and 40fcdf6, whose layout scripts share their
-cut, mirror and port-reading helpers and draw the same geometry, ended with exit 0 in 1122 s
-and 1042 s (830 s for the rows and 196 s for the faults in the last), all five configurations
-at SIGNOFF PASS with every figure above repeated. The commits after 40fcdf6 change only the
+rows and goals, the assembly its LEF. The bias block's enable kick shortens the start-up
+runs: span0 and startup at typical, run side by side on that machine, took 227 s of CPU on
+commit 6d337a7 against 262 s on commit faac943. The commits after 6d337a7 change only the
 documents.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
@@ -167,16 +168,16 @@ also judges the assembly's LEF abstract.
 | hutloc_core | Tank balance at codes 0 and 7, at most 1% | 0.0125% | 0.0116% | 0.0135% |
 | hutloc_bias | Core tail's mirrored current at 100 uA of reference, 2.35 to 2.72 mA | 2.519 mA | 2.638 mA | 2.431 mA |
 | hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 496.8 | 483.2 | 461.6 |
-| hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0243% | 0.0227% | 0.0260% |
+| hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0241% | 0.0225% | 0.0259% |
 
-These come from `signoff run` of each configuration in the clean-clone CI run of commit c526b07,
+These come from `signoff run` of each configuration in the clean-clone CI run of commit 6d337a7,
 extracted blocks. The whole-circuit configuration, `signoff/hutloc.toml`, lists core, bias
 block and buffer as drawn leaves, so every whole-circuit bench simulates their three
 extractions. The assembly is not listed there, because sign-off would then hide the blocks
 inside it. The wire loads between the blocks in `cells/hutloc.spice` (6 fF a tank node, 4.9 fF
 on tailg, 4.1 fF on bufbias and 8.4 and 9.3 fF on the outputs) are each net's wiring in the
 assembly's extraction less what the blocks' own extractions hold, and a goal of 1030 fF on the
-assembly's wiring (1016.7 fF in that run) holds them.
+assembly's wiring (1028.9 fF in that run, 72.0 fF of it the bias block's own) holds them.
 
 Each script also prints two of the kit's rules as margins of its block, which the DRC still
 judges. At commit 4bbc823 `make layout` printed these for the core. The farthest N+ area
