@@ -12,6 +12,7 @@ from drawing import CUTS, draw_main, draw_ring, snap  # noqa: E402
 # Metal2 tracks above the row, under the capacitor, from the row upwards
 # filter is nearest the row, so that the drop to the capacitor's top plate crosses no other track.
 TRACK_NETS = ["filter", "iref", "tailg", "bufbias", "vdd", "vss", "kick"]
+# The 1.0 um pitch keeps the coupling between tracks, which the assembly's wiring goal counts, low.
 TRACK_BASE = 5.0
 TRACK_PITCH = 1.0
 TRACK_HALF = 0.2
@@ -219,7 +220,7 @@ def draw_capacitors(drawing, left):
     piece, piece_top = capacitor(snap(kick.right + CAP_GAP), PLATE_BOTTOM, piece_width, KICK_SIDE)
     main, main_top = capacitor(left, snap(kick.top + CAP_GAP), CAP_WIDTH, CAP_HEIGHT)
 
-    # Bridge the top plates in a few short pieces, none over the kick square's bottom plate
+    # Bridge the top plates in short pieces
     # Each um of TopMetal1 over another net's bottom plate adds to the block's wiring.
     middle = (kick_top.bottom + kick_top.top) / 2
     drawing.box("TopMetal1", snap(kick_top.right - BRIDGE), snap(middle - BRIDGE / 2),
