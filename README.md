@@ -108,8 +108,9 @@ fast_hot (the row fails at fast_hot only; -112.05 at typical and -115.05 at slow
 hutloc_core passed its layout fault, and the other four configurations passed DRC, LVS, their
 rows and goals, the assembly its LEF. The bias block's enable kick shortens the start-up
 runs: span0 and startup at typical, run side by side on that machine, took 227 s of CPU on
-commit 6d337a7 against 262 s on commit faac943. The commits after 6d337a7 change only the
-documents.
+commit 6d337a7 against 262 s on commit faac943. The commits after 6d337a7 change the documents,
+two comments of the bias block's layout script (its GDS XOR against the previous build is
+empty) and the mirror-diode fault's line numbers.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at eight corner crossings (commits c0029e1
