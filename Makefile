@@ -64,7 +64,7 @@ signoff: tank layout
 	exit $$status
 
 # Run the shortest benches at every corner crossing
-CROSSINGS_CORNERS ?= ss_cold_cap_bcs,ff_hot_cap_wcs,ff_hot_low_supply,ss_cold_high_supply,tt_cap_wcs,tt_cap_bcs,ss_cold_cap_typ,ff_hot_cap_typ
+CROSSINGS_CORNERS ?= ss_cold_cap_bcs,ff_hot_cap_wcs,ff_hot_low_supply,ss_cold_high_supply,tt_cap_wcs,tt_cap_bcs,ss_cold_cap_typ,ff_hot_cap_typ,ff_hot_low_supply_cap_wcs
 crossings: tank layout
 	@mkdir -p build/crossings
 	@failed=""; \

@@ -20,7 +20,7 @@ SEED_FLOOR_V = 10e-6
 # Settled window of the short kicked runs
 KICKED_WINDOW = 15e-9
 
-# Largest amplitude step between the halves of a start-up bench's settled run, as a share
+# Largest amplitude step between the halves of a settled run's read window, as a share
 # 1% of the final value moves the start-up time by about 2 ns at typical.
 FINAL_STEP = 0.01
 
@@ -64,9 +64,10 @@ def kicked_amplitude(time, vdiff, window=KICKED_WINDOW):
 
 
 def settled_final(name, time, vdiff, window=KICKED_WINDOW, tolerance=FINAL_STEP):
-    """Final amplitude of a start-up bench's settled run, refused while its amplitude still moves.
+    """Final amplitude of a kicked run, refused while its amplitude still moves.
 
-    Only the amplitude's halves are judged: the start-up time reads no frequency.
+    Only the amplitude's halves are judged: neither the start-up time nor the swing reads a
+    frequency.
     """
     final = kicked_amplitude(time, vdiff, window)
     try:
@@ -177,7 +178,7 @@ def buffer(folder):
     for end in BAND_ENDS:
         wave = measure.read_wrdata(folder / f"buffer_{end}.txt")
         time = wave["time"]
-        finals[end] = kicked_amplitude(time, wave["vdiff"])
+        finals[end] = settled_final(end, time, wave["vdiff"])
         swings[end] = 2 * measure.mean_amplitude(time, wave["vout"], time[-1] - KICKED_WINDOW)
         print(f"{end}: tank {finals[end]:.3f} V, {swings[end] * 1e3:.0f} mVpp differential out")
     figure("swing_min_mvpp", measure.worst(swings, "min")[1] * 1e3)
@@ -208,7 +209,7 @@ def headroom(folder):
     for end in BAND_ENDS:
         wave = measure.read_wrdata(folder / f"headroom_{end}.txt")
         time = wave["time"]
-        finals[end] = kicked_amplitude(time, wave["vdiff"])
+        finals[end] = settled_final(end, time, wave["vdiff"])
         steady = time >= time[-1] - KICKED_WINDOW
         lowest = wave["tail_net"][steady].min()
         margins[end] = lowest - knee
