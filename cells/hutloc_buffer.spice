@@ -24,8 +24,8 @@ xpairn2 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xpairn3 outp gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * Load the outputs
-* About 320 ohm, 2u wide for 0.8 mA. The gain of about 1.3 keeps 400 mVpp out at ff, 85 C and
-* 1.08 V, where the tank swings least; 300 ohm left it 2 mV short there with the pair in RF mode.
+* About 320 ohm, 2u wide for 0.8 mA. The gain of about 1.3 gives 454 mVpp out at ff, 85 C and
+* 1.08 V with bcs passives, and 385 mVpp, a listed miss, with wcs, where the tank swings least.
 xloadp vdd outp vss rsil w=2u l=90u b=0
 xloadn vdd outn vss rsil w=2u l=90u b=0
 

@@ -81,9 +81,9 @@ Operating conditions
      - 0 to 1.2 V
    * - Process and passives
      - The sign-off corners and the crossings of the corner crossings page, except ff at 85 C
-       with res and cap wcs, where the buffer swing at the band bottom is 316.3 mVpp (see Open
-       items). Start-up alone was also run at 1.08 V and 85 C with wcs passives at ss, tt and
-       ff, where it holds, and under mismatch at ss and tt
+       with res and cap wcs, where the buffer swing at the band bottom misses 400 mVpp at 1.08 V
+       (see Open items). Start-up alone was also run at 1.08 V and 85 C with wcs passives at ss,
+       tt and ff, where it holds, and under mismatch at ss and tt
    * - b2 to b0, en
      - 0 or vdd, static while the oscillator runs
    * - Load
@@ -377,8 +377,8 @@ These are not met, and each but the last is listed in ``signoff/pending`` or pri
      - Best figure
    * - Phase-noise stretch of -115 dBc/Hz at 1 MHz, worst corner (printed, gates nothing)
      - -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there
-   * - Buffer swing at ff, 85 C, 1.32 V with res and cap wcs (a crossing)
-     - 316.3 mVpp, the band bottom starting after 75.07 ns
+   * - Buffer swing at ff, 85 C, 1.08 V with res and cap wcs (a crossing)
+     - 385.4 mVpp at the band bottom, with the tank at 0.131 V peak (drawn blocks extracted)
    * - Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim)
      - 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot
    * - The tank ladder's inductance over 1 to 8 GHz, a listed miss of the generator's tests

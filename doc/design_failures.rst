@@ -608,7 +608,10 @@ of margin. Fix: the rsil loads were lengthened from 85 um to 90 um (about 300 to
 raised the two crossings to 411.8 and 409.8 mVpp (`make crossings CROSSINGS_BENCHES="buffer
 headroom"` on commit abe5b68) and the buffer row to 705.1, 766.7 and 462.3 mVpp at the three
 corners (`signoff sim signoff/hutloc.toml buffer` on a copy of commit aa7a7b2 with the longer
-loads). The outputs' common mode falls by about 16 mV.
+loads). The outputs' common mode falls by about 16 mV. The four crossing figures were read 10 to
+25 ns after the bench's kick, before the band bottom had settled, so they understate the swing:
+read once settled, on the tree of commit dde1667, the two crossings give 454 and 489.1 mVpp with
+the 90 um loads (corner crossings page).
 
 A fault build failed on the kit's PCell library
 -----------------------------------------------

@@ -244,8 +244,8 @@ Runs named here are listed with their figures in the README and in the design fa
      - CI could not fit 30 minutes, and one tuning run alone passed its time-out.
      - high
      - The tuning bench runs the 16 sub-band ends, the one-way span runs one bench a code,
-       start-up runs 120 ns, kicked benches 20 to 25 ns, osc 150 ns, and the knee sweep runs in
-       its own deck.
+       start-up runs 120 ns, kicked benches 20 to 25 ns unless their amplitude still creeps, osc
+       150 ns, and the knee sweep runs in its own deck.
      - The CI wall time in the README.
    * - W2
      - A floor at 30 times the seed would void every kicked bench.
@@ -430,3 +430,9 @@ which concern work that has not been built yet.
      - high
      - A 0.44 pF capacitor kicked from the enable returns the tail gate's charge.
      - make hot-start.
+   * - F1
+     - The buffer and headroom benches read the hot band bottom 10 to 25 ns after the kick,
+       before it settled, understating its swing.
+     - medium
+     - Runs go on until the window's ends agree within 0.5%.
+     - post.py's 1% settled check.

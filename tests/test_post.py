@@ -34,3 +34,27 @@ def test_settled_final_refuses_a_run_that_still_grows(growth_per_ns, settled):
     else:
         with pytest.raises(MeasureError, match="settled run is not settled.*amplitudes differ"):
             post.settled_final("bottom", time, vdiff)
+
+
+def write_buffer_run(folder, end, growth_per_ns, tank=0.3, gain=7 / 6):
+    """A buffer bench's wrdata file for one band end, the output the tank times gain."""
+    time, vdiff = kicked_run(growth_per_ns, amplitude=tank)
+    rows = "\n".join(f"{t:.6e} {v:.6e} {v * gain:.6e}" for t, v in zip(time, vdiff))
+    (folder / f"buffer_{end}.txt").write_text(f"time vdiff vout\n{rows}\n")
+
+
+def test_buffer_reads_the_swing_of_settled_band_ends(tmp_path, capsys):
+    # Hand answer: the bottom's output peaks at 0.2 * 7 / 6 = 0.2333 V, 466.7 mVpp
+    write_buffer_run(tmp_path, "top", 0.0)
+    write_buffer_run(tmp_path, "bottom", 0.0, tank=0.2)
+    post.buffer(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["swing_min_mvpp"]) == pytest.approx(466.7, rel=1e-3)
+
+
+def test_buffer_refuses_a_band_end_that_still_grows(tmp_path):
+    # A band bottom still growing 0.2%/ns moves the window's halves 1.5% apart, as above
+    write_buffer_run(tmp_path, "top", 0.0)
+    write_buffer_run(tmp_path, "bottom", 0.002, tank=0.2)
+    with pytest.raises(MeasureError, match="bottom: the settled run is not settled"):
+        post.buffer(tmp_path)

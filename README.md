@@ -113,9 +113,10 @@ two comments of the bias block's layout script (its GDS XOR against the previous
 empty) and the mirror-diode fault's line numbers.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
-runs the tuning, startup, buffer and headroom benches at eight corner crossings (commits c0029e1
-and abe5b68, startup on commit e8a870b, doc/crossings.rst): every crossing meets every row but
-the buffer swing at ff, 85 C, 1.32 V with res and cap wcs. `make hot-start` runs start-up at
+runs the tuning, startup, buffer and headroom benches at nine corner crossings (tuning on commit
+c0029e1, startup on commit e8a870b, buffer and headroom and the ninth crossing on the tree of commit dde1667,
+doc/crossings.rst): every crossing meets every row but the buffer swing at ff, 85 C, 1.08 V with
+res and cap wcs, 385.4 mVpp at the band bottom. `make hot-start` runs start-up at
 1.08 V and 85 C with wcs passives (commits 72aed48 and e8a870b, the same page): 102.4, 131.6 and
 117.5 ns at ss, tt and ff, and 90.58 to 120.7 ns at ss and 111.2 to 167.5 ns at tt over 30
 mismatch samples each. `make curves` (commit 91f9ffb, doc/tuning_curves.rst)
@@ -133,7 +134,7 @@ The design review table (doc/design_review.rst) and the design failure notes
 
 | Item | Best figure |
 |---|---|
-| Buffer swing at ff, 85 C, 1.32 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 316.3 mVpp against 400 (drawn blocks extracted, corner crossings page) |
+| Buffer swing at ff, 85 C, 1.08 V with res and cap wcs, a corner crossing (project item in `signoff/pending`) | 385.4 mVpp at the band bottom against 400 (drawn blocks extracted, corner crossings page) |
 | Phase-noise stretch of -115 dBc/Hz, worst corner (printed, gates nothing) | -109.41 dBc/Hz at fast_hot, code 7, 0 V (model), against a floor of -115.82 dBc/Hz there |
 | The tank ladder's inductance over 1 to 8 GHz (listed miss of the generator's tests) | 7.62% drift against a 1% aim, 0.68% over 2.2 to 2.7 GHz |
 | Tuning slope spread of at most 5 over 0.2 to 1.0 V (an aim) | 5.4 to 5.7 at typical, 7.0 to 7.6 at slow_cold, 4.3 to 4.5 at fast_hot |
@@ -220,7 +221,7 @@ list, `signoff/pending`.
 | `make tank` | Generates the tank half into `build/tank/` |
 | `make layout` | Draws the core, the bias block, the buffer and the assembly into `build/gds/`, writes the assembly's LEF into `build/lef/`, and prints each block's LU.b and wide-line margins |
 | `make plots` | Plots the drawn assembly into `doc/layout.png` |
-| `make crossings` | Runs the shortest bench of each block at the eight corner crossings, four runs at a time, outside CI |
+| `make crossings` | Runs the shortest bench of each block at the nine corner crossings, four runs at a time, outside CI |
 | `make hot-start` | Runs start-up at 1.08 V and 85 C at ss, tt and ff with wcs passives, and 30 mismatch samples at ss and tt there, outside CI |
 | `make seed10` | Runs start-up from a 10 mV seed and from the 1 mV seed at typical, outside CI |
 | `make curves` | Records every code's tuning curve in 0.05 V steps at the three corners, outside CI |
