@@ -35,7 +35,7 @@ each corner with its source, the main curves and the application notes.
 ## Results
 
 The figures below come from `signoff run signoff/hutloc.toml` in the clean-clone CI run of
-commit 6d337a7 (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
+commit bc7c4ad (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
 simulates the whole circuit with the drawn core, bias block and buffer extracted (capacitance
 only), the wire loads between them from the drawn assembly, and the tank halves as their
 generated model. Every device that carries tank current (pair, bank switches, varactors, the
@@ -58,9 +58,9 @@ corner, judged at every code's 0 V, 0.6 V and predicted worst tune voltage.
 | One-way tune span in 0.1 V steps, each code (V) | at least 1.2 | 1.2 every code | 1.2 every code | 1.2 every code | span0 to span7, transistors |
 | Start-up t90 (ns) | at most 200 | 23.36 | 20.53 | 48.3 | startup, transistors |
 | Start-up t90, 8 mismatch samples (ns) | at most 200 | 22.44 to 23.55 | | | startup, transistors |
-| Tail headroom (mV) | at least 0 | 227.4 | 93.82 | 362.3 | headroom, transistors |
+| Tail headroom (mV) | at least 0 | 227.6 | 93.82 | 362.9 | headroom, transistors |
 | Largest voltage across two nets at 1.08 V / 1.32 V (V) | at most 1.6 | 1.523 / 1.534 | 1.563 / 1.578 | 1.49 / 1.498 | headroom, transistors |
-| Buffer swing, worst band end (mVpp) | at least 400 | 704.9 | 766.6 | 462.1 | buffer, transistors |
+| Buffer swing, worst band end (mVpp) | at least 400 | 708.2 | 766.6 | 501.2 | buffer, transistors |
 | Pushing at code 3, 0.6 V (MHz/V) | at most 30 | 5.663 | | | pushing, transistors |
 | Phase noise at 1 MHz, worst code and tune voltage (dBc/Hz) | at most -108 | -113.61 (code 0, 0.45 V) | -116.07 (code 0, 0.4 V) | -109.41 (code 7, 0 V) | model, an estimate |
 | Phase noise stretch (dBc/Hz) | at most -115, gates nothing | -113.61, missed | -116.07 | -109.41, missed | model, an estimate |
@@ -99,18 +99,19 @@ ca8ba8f and 40fcdf6 with an empty HOME ended with exit 0 in 1114 s, 1122 s and 1
 all five configurations at SIGNOFF PASS. The latest run was on a slower 8-core machine, whose processor also reads as
 AMD EPYC: there the model bench alone at fast_hot took 149 s of wall time and 476 s of CPU on
 commit 6d337a7, against 78 s and 262 s above. A clean clone's `.ci/run` of commit 6d337a7 with
-an empty HOME (Sat 26 Dec 2026) ended with exit 0 in 1370 s (1110 s for the rows, 237 s for the
-faults), all five configurations at SIGNOFF PASS: 22.8 minutes, so a machine 1.6 times slower
-than that one would take about 36 minutes, past the 30 that CI aims at. hutloc passed 25 of 25
-rows and both goals, and both circuit faults were caught: buffer loads with a tenth of their
-squares gave 66.00 to 91.67 mVpp, and the mirror diode drawn 5.6 um wide gave -100.27 dBc/Hz at
-fast_hot (the row fails at fast_hot only; -112.05 at typical and -115.05 at slow_cold).
-hutloc_core passed its layout fault, and the other four configurations passed DRC, LVS, their
-rows and goals, the assembly its LEF. The bias block's enable kick shortens the start-up
-runs: span0 and startup at typical, run side by side on that machine, took 227 s of CPU on
-commit 6d337a7 against 262 s on commit faac943. The commits after 6d337a7 change the documents,
-two comments of the bias block's layout script (its GDS XOR against the previous build is
-empty) and the mirror-diode fault's line numbers.
+an empty HOME ended with exit 0 in 1370 s (1110 s for the rows, 237 s for the faults). The
+buffer and headroom benches now run on past 25 ns until their amplitude has settled, and a clean
+clone's `.ci/run` of commit bc7c4ad with an empty HOME (Sat 26 Dec 2026, started 22:33 UTC)
+ended with exit 0 in 1463 s (1169 s for the rows, 264 s for the faults), all five
+configurations at SIGNOFF PASS: 24.4 minutes, so a machine 1.6 times slower than this one would
+take about 39 minutes, past the 30 that CI aims at. hutloc passed 25 of 25 rows and both goals,
+and both circuit faults were caught: buffer loads with a tenth of their squares gave 71.27 to
+91.93 mVpp, and the mirror diode drawn 5.6 um wide gave -100.27 dBc/Hz at fast_hot (the row
+fails at fast_hot only; -112.05 at typical and -115.05 at slow_cold). hutloc_core passed its
+layout fault, and the other four configurations passed DRC, LVS, their rows and goals, the
+assembly its LEF. The bias block's enable kick shortens the start-up runs: span0 and startup at
+typical, run side by side on that machine, took 227 s of CPU on commit 6d337a7 against 262 s on
+commit faac943. The commit after bc7c4ad changes only the documents.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at nine corner crossings (tuning on commit
@@ -172,7 +173,7 @@ also judges the assembly's LEF abstract.
 | hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 496.8 | 483.2 | 461.6 |
 | hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0241% | 0.0225% | 0.0259% |
 
-These come from `signoff run` of each configuration in the clean-clone CI run of commit 6d337a7,
+These come from `signoff run` of each configuration in the clean-clone CI run of commit bc7c4ad,
 extracted blocks. The whole-circuit configuration, `signoff/hutloc.toml`, lists core, bias
 block and buffer as drawn leaves, so every whole-circuit bench simulates their three
 extractions. The assembly is not listed there, because sign-off would then hide the blocks
