@@ -17,6 +17,7 @@ set wr_vecnames
 * Made before the first run, so they sit in the constant plot that every later run still sees
 let final = 0
 let stop = 0
+let settle_end = 105n
 
 foreach end 0 1
   alterparam band_end=$end
@@ -27,33 +28,11 @@ foreach end 0 1
   end
 
   * Settled run, whose amplitude post.py takes as the final value
-  * It goes on past 25 ns in 10 ns steps, up to 105 ns, while the peaks of the first and the last
-  * 2 ns of its last 15 ns, the window that post.py reads, differ by more than 0.5%: a rise across
-  * the window moves post.py's mean halves by less than it moves the ends. At fast_hot the band
-  * bottom, where the pair barely covers the loss, still grew 8% after 25 ns, and at tt, 1.08 V,
-  * 85 C with wcs passives one mismatch sample still grew 1.2% between 50 and 65 ns.
+  * It goes on past 25 ns up to 105 ns while it creeps. At fast_hot the band bottom, where the pair
+  * barely covers the loss, still grew 8% after 25 ns, and at tt, 1.08 V, 85 C with wcs passives
+  * one mismatch sample still grew 1.2% between 50 and 65 ns.
   alterparam en_start=1
-  delete all
-  reset
-  let stop = 25n
-  stop when time > $&stop
-  tran 1p 105n 0 5p
-  let creeping = 1
-  while creeping
-    let vdiff = v(x1.tankp) - v(x1.tankn)
-    let window_start = (time ge (stop - 15n)) & (time lt (stop - 13n))
-    let window_end = time ge (stop - 2n)
-    let level_start = (vecmax(vdiff * window_start) - vecmin(vdiff * window_start)) / 2
-    let level_end = (vecmax(vdiff * window_end) - vecmin(vdiff * window_end)) / 2
-    let creeping = (abs(level_end - level_start) gt 5m * level_end) & (stop lt 104n)
-    if creeping
-      let stop = stop + 10n
-      delete all
-      stop when time > $&stop
-      resume
-    end
-  end
-  let vdiff = v(x1.tankp) - v(x1.tankn)
+.include benches/settle.inc
   wrdata settled_{$name}.txt vdiff
   let late = time ge (stop - 15n)
   let final = (vecmax(vdiff * late) - vecmin(vdiff * late)) / 2
