@@ -93,7 +93,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/hutloc.toml`` in the clean-clone CI run of commit
-bc7c4ad (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole
+21012f1 (vref 1.34 V), unless its source says otherwise. Transistor figures simulate the whole
 circuit with the drawn core, bias block and buffer extracted (capacitance only), the wire loads
 between them from the drawn assembly, and the tank halves as their generated model, with the
 coil at each corner's temperature. Model figures come from the
@@ -267,7 +267,7 @@ noise is left out, because in a symmetric pair it shifts no zero crossing to fir
 has no periodic noise analysis, so no figure here is a simulated phase noise.
 
 The noise budget at the worst point, fast_hot, code 7 at 0 V (the model bench of the clean-clone
-CI run of commit bc7c4ad): -109.41 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz with
+CI run of commit 21012f1): -109.41 dBc/Hz at 1 MHz, of which Leeson's term is -109.5 dBc/Hz with
 F 6.99 (tank 2.00, pair 4.19, tail 0.80), a loaded Q of 6.02, R 91.5 ohm a side and an amplitude
 of 0.204 V; the gate-bias resistors add -132.7 dBc/Hz and the tail's AM-to-FM term -128.0 dBc/Hz.
 The floor of the topology there, Leeson's term with a noiseless tail at 3 mA, the pair's gamma of
@@ -310,7 +310,7 @@ into build/lef gives every pin.
 Seen from the coil's ports, tankp and tankn load the coil alike: their capacitance to ground at
 2.44 GHz, each with the other port held, differs by 0.0241% at typical, 0.0225% at slow_cold
 and 0.0259% at fast_hot, worst of codes 0 and 7 (``signoff run signoff/hutloc_assembly.toml`` in
-the clean-clone CI run of commit bc7c4ad, extracted assembly with the bias block enabled; at
+the clean-clone CI run of commit 21012f1, extracted assembly with the bias block enabled; at
 most 1% allowed).
 
 Application notes

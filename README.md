@@ -35,7 +35,7 @@ each corner with its source, the main curves and the application notes.
 ## Results
 
 The figures below come from `signoff run signoff/hutloc.toml` in the clean-clone CI run of
-commit bc7c4ad (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
+commit 21012f1 (Sat 26 Dec 2026) named below, with vref at 1.34 V. Every transistor bench
 simulates the whole circuit with the drawn core, bias block and buffer extracted (capacitance
 only), the wire loads between them from the drawn assembly, and the tank halves as their
 generated model. Every device that carries tank current (pair, bank switches, varactors, the
@@ -100,18 +100,19 @@ all five configurations at SIGNOFF PASS. The latest run was on a slower 8-core m
 AMD EPYC: there the model bench alone at fast_hot took 149 s of wall time and 476 s of CPU on
 commit 6d337a7, against 78 s and 262 s above. A clean clone's `.ci/run` of commit 6d337a7 with
 an empty HOME ended with exit 0 in 1370 s (1110 s for the rows, 237 s for the faults). The
-buffer and headroom benches now run on past 25 ns until their amplitude has settled, and a clean
+buffer and headroom benches now run on past 25 ns until their amplitude has settled. A clean
 clone's `.ci/run` of commit bc7c4ad with an empty HOME (Sat 26 Dec 2026, started 22:33 UTC)
-ended with exit 0 in 1463 s (1169 s for the rows, 264 s for the faults), all five
-configurations at SIGNOFF PASS: 24.4 minutes, so a machine 1.6 times slower than this one would
-take about 39 minutes, past the 30 that CI aims at. hutloc passed 25 of 25 rows and both goals,
+ended with exit 0 in 1463 s (1169 s for the rows, 264 s for the faults), and one of commit
+21012f1, which gave the same figures, in 1625 s (1311 s for the rows, 284 s for the
+faults, started 23:07 UTC), all five configurations at SIGNOFF PASS both times. At 27.1 minutes a
+machine 1.6 times slower than this one would take about 43 minutes, past the 30 that CI aims at. hutloc passed 25 of 25 rows and both goals,
 and both circuit faults were caught: buffer loads with a tenth of their squares gave 71.27 to
 91.93 mVpp, and the mirror diode drawn 5.6 um wide gave -100.27 dBc/Hz at fast_hot (the row
 fails at fast_hot only; -112.05 at typical and -115.05 at slow_cold). hutloc_core passed its
 layout fault, and the other four configurations passed DRC, LVS, their rows and goals, the
 assembly its LEF. The bias block's enable kick shortens the start-up runs: span0 and startup at
 typical, run side by side on that machine, took 227 s of CPU on commit 6d337a7 against 262 s on
-commit faac943. The commit after bc7c4ad changes only the documents.
+commit faac943. The commit after 21012f1 changes only the documents.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at nine corner crossings (tuning on commit
@@ -173,7 +174,7 @@ also judges the assembly's LEF abstract.
 | hutloc_buffer | Swing into 25 fF a side from 0.187 V differential at 2.22 GHz, at least 400 mVpp | 496.8 | 483.2 | 461.6 |
 | hutloc_assembly | Tank balance at the coil's ports, codes 0 and 7, at most 1% | 0.0241% | 0.0225% | 0.0259% |
 
-These come from `signoff run` of each configuration in the clean-clone CI run of commit bc7c4ad,
+These come from `signoff run` of each configuration in the clean-clone CI run of commit 21012f1,
 extracted blocks. The whole-circuit configuration, `signoff/hutloc.toml`, lists core, bias
 block and buffer as drawn leaves, so every whole-circuit bench simulates their three
 extractions. The assembly is not listed there, because sign-off would then hide the blocks
