@@ -27,7 +27,7 @@ BAND_ENDS = ("top", "bottom")
 
 # Files whose uncommitted state would change the records
 READ_PATHS = ("cells", "layout", "benches/harness.inc", "benches/osc.sp", "benches/buffer.sp",
-              "signoff/hutloc.toml", "signoff/hutloc.limits.toml", "hutloc/measure.py",
+              "benches/settle.inc", "signoff/hutloc.toml", "signoff/hutloc.limits.toml", "hutloc/measure.py",
               "records/waveforms.py")
 CIRCUIT = ("Whole circuit with the drawn core, bias block and buffer extracted (capacitance only) "
            "and the tank halves as their model, at the typical corner (tt, 1.2 V, 27 C).")
