@@ -112,7 +112,7 @@ fails at fast_hot only; -112.05 at typical and -115.05 at slow_cold). hutloc_cor
 layout fault, and the other four configurations passed DRC, LVS, their rows and goals, the
 assembly its LEF. The bias block's enable kick shortens the start-up runs: span0 and startup at
 typical, run side by side on that machine, took 227 s of CPU on commit 6d337a7 against 262 s on
-commit faac943. The commit after 21012f1 changes only the documents.
+commit faac943. The commits after 21012f1 change the documents and add benches/settle.inc to the files that the waveforms record names in its header; a clean clone's `.ci/run` of commit 5389395 ended with exit 0 in 1633 s, all five configurations at SIGNOFF PASS.
 
 The records were rerun with the drawn core, bias block and buffer extracted. `make crossings`
 runs the tuning, startup, buffer and headroom benches at nine corner crossings (tuning on commit
